@@ -1,0 +1,42 @@
+KITS := sky130 sg13g2
+KIT ?= $(KITS)
+CELLS := prim_pair_n prim_pair_p prim_device_min
+TCLSH ?= tclsh
+LIBRARY := $(wildcard vanq/*.tcl)
+
+.PHONY: all layouts test check signoff clean
+
+all: layouts
+
+layouts: $(foreach kit,$(KIT),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
+
+define kit_rules
+build/$(1)/%.gds: cells/%/layout.tcl cells/%/$(1).spice $(LIBRARY) kits/$(1).tcl tools/build.tcl
+	$(TCLSH) tools/build.tcl $(1) $$* build/$(1)
+endef
+$(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# The kits run one after the other, each whole.
+signoff: layouts
+	@status=0; \
+	for kit in $(KIT); do \
+		start=$$(date +%s); \
+		signoff run signoff/aqr_$$kit.toml || status=1; \
+		echo "signoff aqr_$$kit took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+# Every part runs even when an earlier one fails, and check fails when any did.
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory KIT="$(KITS)" signoff || status=1; \
+	echo; echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	echo; echo "MISSES (tests/misses)"; cat tests/misses; \
+	exit $$status
+
+clean:
+	rm -rf build

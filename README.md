@@ -1,0 +1,50 @@
+# Vanq
+
+Vanq is a Tcl library of Magic layout primitives with one API over two open PDKs, sky130 (sky130_fd_pr 1.8 V devices) and SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). A script selects a kit and calls the same primitives on both:
+
+    package require vanq
+    vanq::kit sky130
+    set pair [vanq::pair pair_in -type n -w 2.0 -l 0.5 -fingers 2 -dummies 1]
+    set ring [vanq::ring ring_px -type p -around $pair]
+
+The library will carry a compact active quenching and recharge (AQR) pixel for SPADs, drawn whole from the primitives on both kits. The pixel is not built yet; signoff/pending lists what is still open.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout, netlist and view of both kits from source, under build/KIT/ (`make KIT=sky130` or `make KIT=sg13g2` for one kit) |
+| `make check` | runs the tests, `signoff run` on signoff/aqr_sky130.toml and signoff/aqr_sg13g2.toml, and prints signoff/pending and tests/misses |
+
+`make test` runs the library tests alone. Its last line reads "N passed, N failed".
+
+## Tools
+
+| Tool | Used for | Version on the build machine |
+|---|---|---|
+| Magic | drawing the layouts in batch (`magic -dnull -noconsole`) with the kit's own magicrc from $PDK_ROOT | 8.3.629 |
+| Netgen | LVS, run by signoff | 1.5.321 |
+| KLayout | the kits' DRC decks, run by signoff | 0.30.8 |
+| ngspice | testbenches, run by signoff | 45 |
+| Tcl with tcltest | the library and its tests (tcltest ships with Tcl 8.6; tcllib is installed beside it) | 8.6.16 |
+| signoff | the sign-off | 1.6c |
+
+The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2, /opt/pdk when it is not set).
+
+signoff is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, which is the state while parts of the design are still being built.
+
+## Library
+
+| Procedure | Draws | Arguments | Returns |
+|---|---|---|---|
+| `vanq::kit NAME` | selects a kit table from kits/ | sky130 or sg13g2 | the kit |
+| `vanq::rule NAME` | nothing | a rule of the kit table, such as poly.space | its value in um |
+| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin | bbox and terminals G, D, S |
+| `vanq::pair NAME` | a matched pair in units of two fingers, ordered A B B A, with a common source and dummies at both ends | -type, -w, -l, -fingers (even), -dummies, -origin | bbox and terminals GA, GB, DA, DB, S |
+| `vanq::ring NAME` | a closed tap ring, contacted and strapped in metal 1; an n ring sits in an n-well that covers all it encloses | -type n or p, -enclose {x0 y0 x1 y1} or -around RESULT | bbox, inner box, well for an n ring, terminals bottom, top, left, right |
+| `vanq::wire LAYER POINTS` | straight segments through x y points | -width | the boxes drawn |
+| `vanq::via X Y` | a via from metal 1 to metal 2 with its landings | -direction vertical or horizontal | the via box |
+
+Every number a primitive uses comes from the kit table, where each rule carries the kit's own rule name (poly.1a, Gat.a). A missing rule, an unknown kit, and a device narrower or shorter than the kit allows are errors that name the kit and the rule. Terminals are metal 2 straps for devices and metal 1 sides for rings, given as {x0 y0 x1 y1} in um. Devices draw no well. A PMOS device goes inside an n ring, whose well covers it.
+
+The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS and extraction: prim_pair_n (NMOS pair inside a p+ ring), prim_pair_p (PMOS pair inside an n+ ring and its n-well, inside a p+ ring) and prim_device_min (one NMOS at the narrowest contacted width of the kit and its shortest length, inside a p+ ring).
