@@ -198,5 +198,6 @@ proc vanq::row {name opt gates regions} {
 
     set drawn [since $mark]
     dict create name $name type $type bbox [bounds $drawn] terminals $terminals \
-        diffusion [list $ox $oy [expr {$ox + $length}] [expr {$oy + $w}]] pitch $pitch
+        diffusion [lmap value [list $ox $oy [expr {$ox + $length}] [expr {$oy + $w}]] { format %.4f [on_grid $value] }] \
+        pitch [format %.4f [on_grid $pitch]]
 }

@@ -21,13 +21,15 @@ proc vanq::ring {name args} {
         lassign [dict get $inside bbox] x0 y0 x1 y1
         set box [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
         if {[dict exists $inside well]} {
-            if {$type ne "p"} { error "vanq: an n ring can't enclose the n-well of $name" }
+            if {$type ne "p"} { error "vanq: the n ring $name can't enclose the n-well of [dict get $inside name]" }
             set well [grown [dict get $inside well] [rule nwell.ptap_space] [rule nwell.ptap_space]]
             set box [bounds [list $box $well]]
         }
     } else {
         set box [dict get $opt enclose]
-        if {[llength $box] != 4} { error "vanq: -enclose takes a box, x0 y0 x1 y1" }
+        if {[llength $box] != 4 || ![tcl::mathop::* {*}[lmap value $box { is_number $value }]]} {
+            error "vanq: -enclose takes a box of four numbers, x0 y0 x1 y1, not '$box'"
+        }
         lassign $box x0 y0 x1 y1
         set box [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
     }

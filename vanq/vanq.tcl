@@ -90,30 +90,33 @@ proc vanq::table_line {word args} {
     }
 }
 
+proc vanq::is_number {value} {
+    expr {[string is double -strict $value] && ![catch {expr {$value + 0.0}} sum] && $sum < Inf && $sum > -Inf}
+}
+
 proc vanq::number {value what} {
-    if {![string is double -strict $value] || $value < 0} {
+    if {![is_number $value] || $value < 0} {
         error "$what must be a number of um or volts, not '$value'"
     }
 }
 
-proc vanq::rule {name} {
+proc vanq::entry {part name what} {
     variable table
     set kit [kit]
-    if {![dict exists $table rules $name]} { error "vanq: kit $kit has no rule $name" }
-    dict get $table rules $name
+    if {![dict exists $table $part $name]} { error "vanq: kit $kit has no $what $name" }
+    dict get $table $part $name
+}
+
+proc vanq::rule {name} {
+    entry rules $name rule
 }
 
 proc vanq::source {name} {
-    variable table
-    rule $name
-    dict get $table sources $name
+    entry sources $name rule
 }
 
 proc vanq::layer {name} {
-    variable table
-    set kit [kit]
-    if {![dict exists $table layers $name]} { error "vanq: kit $kit has no layer $name" }
-    dict get $table layers $name
+    entry layers $name layer
 }
 
 proc vanq::has_layer {name} {
@@ -123,11 +126,7 @@ proc vanq::has_layer {name} {
 }
 
 proc vanq::model {type} {
-    variable table
-    set kit [kit]
-    set key [dict get {n nmos p pmos} $type]
-    if {![dict exists $table devices $key]} { error "vanq: kit $kit has no device $key" }
-    dict get $table devices $key
+    entry devices [dict get {n nmos p pmos} $type] device
 }
 
 proc vanq::supply {} {
@@ -236,7 +235,11 @@ proc vanq::options {defaults given} {
 
 proc vanq::at_least {value key what} {
     variable rounding
-    if {![string is double -strict $value]} { error "vanq: $what must be a number, not '$value'" }
+    if {![is_number $value]} { error "vanq: $what must be a number, not '$value'" }
+    set grid [rule grid]
+    if {abs($value / $grid - round($value / $grid)) > $rounding} {
+        error "vanq: $what $value um is off [kit]'s grid of $grid um ([source grid])"
+    }
     set least [rule $key]
     if {$value < $least - $rounding * [rule grid]} {
         error "vanq: $what $value um is below [kit]'s $key of $least um ([source $key])"
@@ -249,7 +252,8 @@ proc vanq::at_least {value key what} {
 # Enclosures listed as end go along the long side of the box, or vertically for a square.
 proc vanq::contact {cut box} {
     lassign $box x0 y0 x1 y1
-    set vertical [expr {$y1 - $y0 >= $x1 - $x0}]
+    set grid [rule grid]
+    set vertical [expr {round(($y1 - $y0) / $grid) >= round(($x1 - $x0) / $grid)}]
     rect $cut {*}$box
     set side [rule m1.cut_enclosure]
     set end [rule m1.cut_enclosure_end]
@@ -295,6 +299,9 @@ proc vanq::area_at_least {box area vertical} {
 proc vanq::via {x y args} {
     set size [rule via1.size]
     set opt [options {direction vertical} $args]
+    if {[dict get $opt direction] ni {vertical horizontal}} {
+        error "vanq: via -direction must be vertical or horizontal, not '[dict get $opt direction]'"
+    }
     set h [half $size]
     set box [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
     rect via1 {*}$box

@@ -1,0 +1,7 @@
+# KIT
+magicrc nokit/nokit.magicrc
+supply 1.8
+
+# RULES
+rule grid 0.005 {x.1b manufacturing grid}
+rule diff.space wide difftap.3

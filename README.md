@@ -16,7 +16,6 @@ The library will carry a compact active quenching and recharge (AQR) pixel for S
 | `make` | builds every layout, netlist and view of both kits from source, under build/KIT/ (`make KIT=sky130` or `make KIT=sg13g2` for one kit) |
 | `make check` | runs the tests, `signoff run` on signoff/aqr_sky130.toml and signoff/aqr_sg13g2.toml, and prints signoff/pending and tests/misses |
 
-`make test` runs the library tests alone. Its last line reads "N passed, N failed".
 
 ## Tools
 
