@@ -11,7 +11,7 @@ all: layouts
 layouts: $(foreach kit,$(KIT),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
 
 define kit_rules
-build/$(1)/%.gds: cells/%/layout.tcl cells/%/$(1).spice $(LIBRARY) kits/$(1).tcl tools/build.tcl
+build/$(1)/%.gds: cells/%/layout.tcl $(LIBRARY) kits/$(1).tcl tools/build.tcl
 	$(TCLSH) tools/build.tcl $(1) $$* build/$(1)
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))

@@ -25,7 +25,7 @@ layer m2 metal2
 layer nwell nwell
 
 # GRID
-rule grid 0.005 {Grid manufacturing grid}
+rule grid 0.005 {3.1 Offgrid}
 
 # DIFFUSION
 rule diff.width 0.15 Act.a

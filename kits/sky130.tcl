@@ -27,7 +27,7 @@ layer m2 metal2
 layer nwell nwell
 
 # GRID
-rule grid 0.005 {x.1b manufacturing grid}
+rule grid 0.005 x.1b
 
 # DIFFUSION
 rule diff.width 0.15 difftap.1
@@ -41,7 +41,6 @@ rule poly.space 0.21 poly.2
 rule poly.endcap 0.13 poly.8
 rule poly.diff_space 0.075 poly.4
 rule poly.tap_space 0.055 poly.5
-rule gate.tap_space 0.0 {none in sky130}
 
 # CONTACT
 rule contact.size 0.17 licon.1

@@ -164,9 +164,9 @@ test pair-bbox-sg13g2 {pair bounding box against the hand value} -setup {vanq::k
 
 # RING BY HAND
 test ring-sky130 {n ring edges and well against the hand values} -setup {vanq::kit sky130} -body {
-    # clearance: diff.space 0.27 (difftap.3) beats m1.space 0.14 (met1.2), poly.tap_space 0.055 (poly.5),
-    # gate.tap_space 0 and local.space 0.17 (li.3)
-    set clear [expr {max(0.27, 0.14, 0.055, 0.0, 0.17)}]
+    # clearance: diff.space 0.27 (difftap.3) beats m1.space 0.14 (met1.2), poly.tap_space 0.055 (poly.5)
+    # and local.space 0.17 (li.3); sky130 has no gate.tap_space
+    set clear [expr {max(0.27, 0.14, 0.055, 0.17)}]
     set inner [list [expr {0 - $clear}] [expr {0 - $clear}] [expr {2 + $clear}] [expr {3 + $clear}]]  ;# -0.27 -0.27 2.27 3.27
 
     # tap: contact.size 0.17 (licon.1) and contact.tap_enclosure 0.04 (licon.5a) on each side
@@ -200,8 +200,12 @@ foreach {kit layer width} {sky130 m1 0.14 sg13g2 m2 0.20} {
     } -result {{via1 m1 m2} {1 1}}
 }
 
-test wire-width-floor {a -width under met1.1 is raised to 0.14} -setup {vanq::kit sky130} -body {
-    vanq::wire m1 {0 0 1 0} -width 0.1
+test wire-width-below {a -width just under met1.1 fails} -setup {vanq::kit sky130} -body {
+    vanq::wire m1 {0 0 1 0} -width 0.135
+} -returnCodes error -match glob -result {*m1.width*met1.1*}
+
+test wire-width-at {a -width at met1.1 draws} -setup {vanq::kit sky130} -body {
+    vanq::wire m1 {0 0 1 0} -width 0.14
 } -result {{-0.0700 -0.0700 1.0700 0.0700}}
 
 # GRID

@@ -2,8 +2,10 @@ namespace eval vanq {}
 
 # Space kept between a ring and whatever it encloses.
 proc vanq::ring_clearance {} {
-    set spaces [list [rule diff.space] [rule m1.space] [rule poly.tap_space] [rule gate.tap_space]]
-    if {[has_layer local]} { lappend spaces [rule local.space] }
+    set spaces [list [rule diff.space] [rule m1.space] [rule poly.tap_space]]
+    foreach key {gate.tap_space local.space} {
+        if {[has_rule $key]} { lappend spaces [rule $key] }
+    }
     up [most {*}$spaces]
 }
 

@@ -119,6 +119,12 @@ proc vanq::layer {name} {
     entry layers $name layer
 }
 
+proc vanq::has_rule {name} {
+    variable table
+    kit
+    dict exists $table rules $name
+}
+
 proc vanq::has_layer {name} {
     variable table
     kit
@@ -321,7 +327,8 @@ proc vanq::via {x y args} {
 # A path of points joined by straight segments, each at least the layer's width.
 proc vanq::wire {key points args} {
     set opt [options [list width [rule $key.width]] $args]
-    set width [most [dict get $opt width] [rule $key.width]]
+    set width [dict get $opt width]
+    at_least $width $key.width "$key wire width"
     set h [half $width]
     set boxes {}
     set count [expr {[llength $points] / 2}]
