@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/build.tcl KIT CELL FOLDER
 lassign $argv kit cell folder
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root vanq]
