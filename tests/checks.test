@@ -131,3 +131,24 @@ test via-direction-unknown {a via direction other than vertical or horizontal} -
 } -returnCodes error -match glob -result {*-direction*}
 
 cleanupTests
+
+# COORDINATES OFF THE GRID
+test origin-off-grid {an -origin half a grid step off} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.5 -origin {0.0025 0}
+} -returnCodes error -match glob -result {*origin 0.0025 um is off sky130's grid*}
+
+test origin-on-grid {an -origin one grid step over} -setup {vanq::kit sky130} -body {
+    lindex [dict get [vanq::device device -type n -w 1.0 -l 0.5 -origin {0.005 0}] diffusion] 0
+} -result 0.0050
+
+test wire-point-off-grid {a wire point half a grid step off} -setup {vanq::kit sg13g2} -body {
+    vanq::wire m1 {0 0 1.0025 0}
+} -returnCodes error -match glob -result {*wire point 1.0025 um is off sg13g2's grid*}
+
+test via-off-grid {a via centre half a grid step off} -setup {vanq::kit sg13g2} -body {
+    vanq::via 1 1.0025
+} -returnCodes error -match glob -result {*via centre 1.0025 um is off*}
+
+test ring-enclose-off-grid {an -enclose corner half a grid step off} -setup {vanq::kit sky130} -body {
+    vanq::ring ring -type p -enclose {0 0 1.0025 1}
+} -returnCodes error -match glob -result {*-enclose box 1.0025 um is off*}

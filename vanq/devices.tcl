@@ -7,6 +7,8 @@ proc vanq::device_checks {opt} {
     if {$type ni {n p}} { error "vanq: -type must be n or p, not '$type'" }
     at_least [dict get $opt w] device.contacted_width "width w"
     at_least [dict get $opt l] poly.width "length l"
+    if {[llength [dict get $opt origin]] != 2} { error "vanq: -origin takes x y, not '[dict get $opt origin]'" }
+    gridded origin {*}[dict get $opt origin]
     set fingers [dict get $opt fingers]
     if {![string is integer -strict $fingers] || $fingers < 1} { error "vanq: -fingers must be a whole number of 1 or more, not '$fingers'" }
     set dummies [dict get $opt dummies]

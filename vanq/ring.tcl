@@ -29,9 +29,10 @@ proc vanq::ring {name args} {
         }
     } else {
         set box [dict get $opt enclose]
-        if {[llength $box] != 4 || ![tcl::mathop::* {*}[lmap value $box { is_number $value }]]} {
+        if {[llength $box] != 4} {
             error "vanq: -enclose takes a box of four numbers, x0 y0 x1 y1, not '$box'"
         }
+        gridded "-enclose box" {*}$box
         lassign $box x0 y0 x1 y1
         set box [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
     }

@@ -239,13 +239,21 @@ proc vanq::options {defaults given} {
     return $result
 }
 
+# Coordinates and sizes given to a primitive must lie on the grid, because rect would snap them silently.
+proc vanq::gridded {what args} {
+    variable rounding
+    set grid [rule grid]
+    foreach value $args {
+        if {![is_number $value]} { error "vanq: $what must be a number, not '$value'" }
+        if {abs($value / $grid - round($value / $grid)) > $rounding} {
+            error "vanq: $what $value um is off [kit]'s grid of $grid um ([source grid])"
+        }
+    }
+}
+
 proc vanq::at_least {value key what} {
     variable rounding
-    if {![is_number $value]} { error "vanq: $what must be a number, not '$value'" }
-    set grid [rule grid]
-    if {abs($value / $grid - round($value / $grid)) > $rounding} {
-        error "vanq: $what $value um is off [kit]'s grid of $grid um ([source grid])"
-    }
+    gridded $what $value
     set least [rule $key]
     if {$value < $least - $rounding * [rule grid]} {
         error "vanq: $what $value um is below [kit]'s $key of $least um ([source $key])"
@@ -305,6 +313,7 @@ proc vanq::area_at_least {box area vertical} {
 proc vanq::via {x y args} {
     set size [rule via1.size]
     set opt [options {direction vertical} $args]
+    gridded "via centre" $x $y
     if {[dict get $opt direction] ni {vertical horizontal}} {
         error "vanq: via -direction must be vertical or horizontal, not '[dict get $opt direction]'"
     }
@@ -333,6 +342,7 @@ proc vanq::wire {key points args} {
     set boxes {}
     set count [expr {[llength $points] / 2}]
     if {$count < 2 || [llength $points] % 2} { error "vanq: a wire needs two points or more, as x y pairs" }
+    gridded "wire point" {*}$points
     for {set index 0} {$index < $count - 1} {incr index} {
         lassign [lrange $points [expr {2 * $index}] [expr {2 * $index + 3}]] x0 y0 x1 y1
         if {$x0 != $x1 && $y0 != $y1} { error "vanq: wire segment $x0 $y0 to $x1 $y1 is not straight" }
