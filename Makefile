@@ -1,6 +1,6 @@
 KITS := sky130 sg13g2
 KIT ?= $(KITS)
-CELLS := prim_pair_n prim_pair_p prim_device_min
+CELLS := prim_pair_n prim_pair_p prim_device_min prim_starved prim_moscap_n prim_moscap_p prim_rail
 TCLSH ?= tclsh
 LIBRARY := $(wildcard vanq/*.tcl)
 
@@ -11,7 +11,7 @@ all: layouts
 layouts: $(foreach kit,$(KIT),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
 
 define kit_rules
-build/$(1)/%.gds: cells/%/layout.tcl $(LIBRARY) kits/$(1).tcl tools/build.tcl
+build/$(1)/%.gds: cells/%/layout.tcl $(LIBRARY) kits/$(1).tcl tools/build.tcl cells/aqr_pixel/sizes_$(1).tcl sizing/tables.tcl
 	$(TCLSH) tools/build.tcl $(1) $$* build/$(1)
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))

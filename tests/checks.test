@@ -76,11 +76,11 @@ test length-off-grid {l off the 0.005 um grid} -setup {vanq::kit sky130} -body {
 
 test option-unknown {an option the primitive does not take} -setup {vanq::kit sky130} -body {
     vanq::device device -type n -width 1.0 -l 0.5
-} -returnCodes error -match glob -result {vanq: unknown option -width; the options are -type, -w, -l,*}
+} -returnCodes error -match glob -result {vanq: device on sky130: unknown option -width; the options are -type, -w, -l,*}
 
 test option-missing {no -type} -setup {vanq::kit sky130} -body {
     vanq::device device -w 1.0 -l 0.5
-} -returnCodes error -result {vanq: -type is required}
+} -returnCodes error -result {vanq: device on sky130: -type is required}
 
 test type-unknown {-type x} -setup {vanq::kit sky130} -body {
     vanq::pair pair -type x -w 1.0 -l 0.5

@@ -1,151 +1,4 @@
-package provide vanq 0.1
-
-namespace eval vanq {
-    variable home [file dirname [file dirname [file normalize [info script]]]]
-    variable kit ""
-    variable table {}
-    variable shapes {}
-    variable labels {}
-    variable rounding 1e-6  ;# floating-point slack in grid units, not a dimension
-}
-
-# KIT TABLES
-
-proc vanq::kits {} {
-    variable home
-    lsort [lmap file [glob -nocomplain -directory [file join $home kits] *.tcl] { file rootname [file tail $file] }]
-}
-
-proc vanq::kit {{name ""}} {
-    variable home
-    variable kit
-    variable table
-    if {$name eq ""} {
-        if {$kit eq ""} { error "vanq: no kit is selected; the kits are [join [kits] {, }]" }
-        return $kit
-    }
-    set file [file join $home kits $name.tcl]
-    if {$name ni [kits]} {
-        error "vanq: unknown kit '$name'; the kits are [join [kits] {, }]"
-    }
-    set table [read_table $name $file]
-    set kit $name
-    clear
-    return $kit
-}
-
-# A table is data: each line is one of its words, read in an interpreter that knows nothing else.
-proc vanq::read_data {file words handler prefix} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    set reader [interp create -safe]
-    foreach word [$reader eval {info commands}] { $reader hide $word }
-    foreach word $words { interp alias $reader $word {} {*}$handler $word }
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[catch {$reader eval $line} problem]} {
-            interp delete $reader
-            error "$prefix[file tail $file] line $number: $problem"
-        }
-    }
-    interp delete $reader
-}
-
-proc vanq::read_table {name file} {
-    set table [dict create name $name rules {} sources {} layers {} devices {}]
-    variable loading [dict create]
-    read_data $file {magicrc supply device layer rule} vanq::table_line "vanq: kit $name, "
-    set table [dict merge $table $loading]
-    foreach key {magicrc supply} {
-        if {![dict exists $table $key]} { error "vanq: kit $name, [file tail $file]: no $key line" }
-    }
-    return $table
-}
-
-proc vanq::table_line {word args} {
-    variable loading
-    set counts {magicrc 1 supply 1 device 2 layer 2 rule 3}
-    if {[llength $args] != [dict get $counts $word]} {
-        error "'$word' takes [dict get $counts $word] values, not [llength $args]"
-    }
-    switch $word {
-        magicrc { dict set loading magicrc [lindex $args 0] }
-        supply {
-            number [lindex $args 0] supply
-            dict set loading supply [lindex $args 0]
-        }
-        device { dict set loading devices {*}$args }
-        layer { dict set loading layers {*}$args }
-        rule {
-            lassign $args key value source
-            number $value $key
-            if {[dict exists $loading rules $key]} { error "rule $key is given twice" }
-            dict set loading rules $key $value
-            dict set loading sources $key $source
-        }
-    }
-}
-
-proc vanq::is_number {value} {
-    expr {[string is double -strict $value] && ![catch {expr {$value + 0.0}} sum] && $sum < Inf && $sum > -Inf}
-}
-
-proc vanq::number {value what} {
-    if {![is_number $value] || $value < 0} {
-        error "$what must be a number of um or volts, not '$value'"
-    }
-}
-
-proc vanq::entry {part name what} {
-    variable table
-    set kit [kit]
-    if {![dict exists $table $part $name]} { error "vanq: kit $kit has no $what $name" }
-    dict get $table $part $name
-}
-
-proc vanq::rule {name} {
-    entry rules $name rule
-}
-
-proc vanq::source {name} {
-    entry sources $name rule
-}
-
-proc vanq::layer {name} {
-    entry layers $name layer
-}
-
-proc vanq::has_rule {name} {
-    variable table
-    kit
-    dict exists $table rules $name
-}
-
-proc vanq::has_layer {name} {
-    variable table
-    kit
-    dict exists $table layers $name
-}
-
-proc vanq::model {type} {
-    entry devices [dict get {n nmos p pmos} $type] device
-}
-
-proc vanq::supply {} {
-    variable table
-    kit
-    dict get $table supply
-}
-
-proc vanq::magicrc {} {
-    variable table
-    kit
-    file join $::env(PDK_ROOT) [dict get $table magicrc]
-}
+namespace eval vanq {}
 
 # GRID
 
@@ -177,7 +30,23 @@ proc vanq::clear {} {
 }
 
 proc vanq::in_magic {} {
-    expr {[info commands ::magic::paint] ne ""}
+    variable measuring
+    expr {[info commands ::magic::paint] ne "" && !$measuring}
+}
+
+# The bounding box of what a script would draw, with nothing left drawn.
+proc vanq::measure {script} {
+    variable shapes
+    variable labels
+    variable measuring
+    set kept [list $shapes $labels $measuring]
+    set measuring 1
+    set mark [llength $shapes]
+    set failed [catch {uplevel 1 $script} problem options]
+    set drawn [since $mark]
+    lassign $kept shapes labels measuring
+    if {$failed} { return -options $options $problem }
+    bounds $drawn
 }
 
 proc vanq::rect {key x0 y0 x1 y1} {
@@ -224,17 +93,23 @@ proc vanq::since {mark {skip {}}} {
     return $boxes
 }
 
+# ARGUMENTS
+
+# Errors name the primitive that was called and the kit it was called on.
 proc vanq::options {defaults given} {
+    set caller [namespace tail [lindex [info level -1] 0]]
+    set where "vanq: $caller on [kit]"
+    if {[llength $given] % 2} { error "$where: options come as -name value pairs, not '$given'" }
     set result $defaults
     foreach {key value} $given {
         set key [string trimleft $key -]
         if {![dict exists $defaults $key]} {
-            error "vanq: unknown option -$key; the options are [join [lmap option [dict keys $defaults] { string cat - $option }] {, }]"
+            error "$where: unknown option -$key; the options are [join [lmap option [dict keys $defaults] { string cat - $option }] {, }]"
         }
         dict set result $key $value
     }
     dict for {key value} $result {
-        if {$value eq "required"} { error "vanq: -$key is required" }
+        if {$value eq "required"} { error "$where: -$key is required" }
     }
     return $result
 }
@@ -355,4 +230,45 @@ proc vanq::wire {key points args} {
 proc vanq::centre {box} {
     lassign $box x0 y0 x1 y1
     list [on_grid [expr {($x0 + $x1) / 2.0}]] [on_grid [expr {($y0 + $y1) / 2.0}]]
+}
+
+# LANES
+# Vertical metal 1 runs outside a bounding box, with room for a via landing on both metals beside the box.
+proc vanq::lane {box side index} {
+    if {$side ni {left right}} { error "vanq: a lane lies left or right of a box, not '$side'" }
+    if {![string is integer -strict $index] || $index < 0} { error "vanq: a lane index is a whole number of 0 or more, not '$index'" }
+    set via [rule via1.size]
+    set m1_half [most [half [rule m1.width]] [expr {$via / 2.0 + [rule via1.m1_enclosure]}]]
+    set m2_half [expr {$via / 2.0 + [rule via1.m2_enclosure_end]}]
+    set first [up [most [expr {[rule m1.space] + $m1_half}] [expr {[rule m2.space] + $m2_half}]]]
+    set pitch [up [expr {2 * [most $m1_half $m2_half] + [most [rule m1.space] [rule m2.space]]}]]
+    lassign $box x0 - x1 -
+    if {$side eq "right"} { return [format %.4f [expr {$x1 + $first + $index * $pitch}]] }
+    format %.4f [expr {$x0 - $first - $index * $pitch}]
+}
+
+# From a horizontal metal 2 track along a lane at x to a horizontal box on metal 2 or metal 1, each box
+# lengthened to the lane.
+proc vanq::jog {from to x {layer m2}} {
+    if {$layer ni {m1 m2}} { error "vanq: a jog ends on m1 or m2, not '$layer'" }
+    gridded "lane" $x
+    lassign [centre $from] - y0
+    lassign [centre $to] - y1
+    reach m2 $from $x
+    via $x $y0
+    if {$y0 != $y1} { wire m1 [list $x $y0 $x $y1] }
+    if {$layer eq "m2"} {
+        via $x $y1
+    } else {
+        set h [half [rule m1.width]]
+        rect m1 [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y1 + $h}]
+    }
+    reach $layer $to $x
+}
+
+# A horizontal box lengthened to reach x.
+proc vanq::reach {layer box x} {
+    lassign $box x0 y0 x1 y1
+    if {$x > $x1} { rect $layer $x1 $y0 $x $y1 }
+    if {$x < $x0} { rect $layer $x $y0 $x0 $y1 }
 }
