@@ -13,15 +13,8 @@ proc vanq::row {name opt gates regions} {
     set lengths [expr {[dict exists $opt lengths] ? [dict get $opt lengths] : [lrepeat $count [dict get $opt l]]}]
     set open [expr {[dict exists $opt open] ? [dict get $opt open] : {}}]
     set contacted [lmap net $regions { expr {$net ni $open} }]
-
-    # SIZES
     set cut [rule contact.size]
     set gate_space [rule contact.gate_space]
-    set m1_side [rule m1.cut_enclosure]
-    set m1_end [rule m1.cut_enclosure_end]
-    set via [rule via1.size]
-    set via_end [rule via1.m1_enclosure_end]
-    set column [row_column]
     set outer [up [most [rule diff.gate_overhang] [expr {$gate_space + $cut + [rule contact.diff_enclosure]}]]]
 
     # ACROSS
@@ -37,33 +30,12 @@ proc vanq::row {name opt gates regions} {
     }
     set rights [lmap x $lefts l $lengths { expr {$x + $l} }]
     set end [expr {[lindex $rights end] + $outer}]
-    set length [expr {$end - $ox}]
     set first [lindex $lengths 0]
     set pitch [expr {$first + [row_gap $first $first 0 0 1]}]
 
-    # VERTICAL PLAN
-    set w [most {*}$widths]
-    set enclosure [rule contact.diff_enclosure_end]
-    set pad_end [rule contact.poly_enclosure_end]
-    set column_top [expr {$w - $enclosure + $m1_end}]
-    set floor [list [expr {$w + [rule contact.poly_diff_space]}] \
-        [expr {$w + [rule poly.diff_space] + $pad_end}] \
-        [expr {$w - $enclosure + $gate_space + $pad_end}] \
-        [expr {$column_top + [rule m1.space] + $m1_end}]]
-    if {[has_layer local]} {
-        set local_end [rule local.contact_enclosure_end]
-        lappend floor [expr {$w - $enclosure + $local_end + [rule local.space] + $local_end}]
-    }
-    set pad_bottom [up [most {*}$floor]]
-    set pad_top [expr {$pad_bottom + $cut}]
-    set pad_m1_top [expr {$pad_top + $m1_end}]
-    set track [most [rule m2.width] $via]
-    set track_pitch [expr {$track + [rule m2.space]}]
-    set below [expr {-[rule poly.endcap] - [rule m1.space]}]
-
     # DIFFUSION AND GATES
+    set levels [row_levels [most {*}$widths]]
     set channel [dict get {n nmos p pmos} $type]
-    set contact [dict get {n ndiff_contact p pdiff_contact} $type]
     set diffusion [row_diffusion $type $ox $oy $end $lefts $rights $widths]
     set centres [list [on_grid [expr {$ox + $outer - $gate_space - $cut / 2.0}]]]
     for {set index 1} {$index < $count} {incr index} {
@@ -73,15 +45,55 @@ proc vanq::row {name opt gates regions} {
     set gate_centres {}
     foreach x0 $lefts x1 $rights w_gate $widths {
         lappend gate_centres [on_grid [expr {($x0 + $x1) / 2.0}]]
-        rect poly $x0 [expr {$oy - [rule poly.endcap]}] $x1 [expr {$oy + $pad_bottom - $pad_end}]
+        rect poly $x0 [expr {$oy - [rule poly.endcap]}] $x1 [expr {$oy + [dict get $levels pad_bottom] - [rule contact.poly_enclosure_end]}]
         rect $channel $x0 $oy $x1 [expr {$oy + $w_gate}]
     }
 
-    # NETS AND TRACKS
+    # CONTACTS
+    set nets [list $gates [lmap net $regions { expr {$net in $open ? "" : $net} }]]
+    set terminals [row_tracks $oy $levels $centres {*}$nets]
+    set region_widths [list [lindex $widths 0] {*}$widths]
+    row_columns $type $oy $centres [lindex $nets 1] $region_widths $terminals
+    row_pads $oy $levels $gate_centres $gates $lengths $terminals
+    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * [rule m1.cut_enclosure]}]]]
+    row_dummies $name $oy $gates $regions $centres $gate_centres $widths [dict get $levels pad_bottom] [dict get $levels pad_top] $m1_half
+
+    set drawn [since $mark]
+    dict create name $name type $type bbox [bounds $drawn] terminals $terminals diffusion $diffusion \
+        pitch [format %.4f [on_grid $pitch]] gates $gates gate_centres [lmap x $gate_centres { format %.4f $x }]
+}
+
+# Heights above the row's origin: the gate pads clear the tallest diffusion and its columns, the gate tracks
+# lie above the pads and the region tracks below the poly endcaps.
+proc vanq::row_levels {w} {
+    set cut [rule contact.size]
+    set m1_end [rule m1.cut_enclosure_end]
+    set pad_end [rule contact.poly_enclosure_end]
+    set cut_top [expr {$w - [rule contact.diff_enclosure_end]}]
+    set floor [list [expr {$w + [rule contact.poly_diff_space]}] \
+        [expr {$w + [rule poly.diff_space] + $pad_end}] \
+        [expr {$cut_top + [rule contact.gate_space] + $pad_end}] \
+        [expr {$cut_top + $m1_end + [rule m1.space] + $m1_end}]]
+    if {[has_layer local]} {
+        set local_end [rule local.contact_enclosure_end]
+        lappend floor [expr {$cut_top + $local_end + [rule local.space] + $local_end}]
+    }
+    set pad_bottom [up [most {*}$floor]]
+    set track [most [rule m2.width] [rule via1.size]]
+    dict create pad_bottom $pad_bottom pad_top [expr {$pad_bottom + $cut}] \
+        gate_track [expr {$pad_bottom + $cut + $m1_end + [rule via1.m1_enclosure_end]}] \
+        region_track [expr {-[rule poly.endcap] - [rule m1.space]}] \
+        track $track track_pitch [expr {$track + [rule m2.space]}]
+}
+
+# One metal 2 track for each region net below the row and for each gate net above it, across all columns.
+proc vanq::row_tracks {oy levels centres gates regions} {
+    dict with levels {}
+    set column [row_column]
     set gate_nets {}
     foreach net $gates { if {$net ne "" && $net ni $gate_nets} { lappend gate_nets $net } }
     set region_nets {}
-    foreach net $regions { if {$net ni $region_nets && $net ni $open} { lappend region_nets $net } }
+    foreach net $regions { if {$net ne "" && $net ni $region_nets} { lappend region_nets $net } }
     set left [expr {[lindex $centres 0] - $column / 2.0}]
     set right [expr {[lindex $centres end] + $column / 2.0}]
     set short [expr {[rule m2.area] / $track - ($right - $left)}]
@@ -91,45 +103,52 @@ proc vanq::row {name opt gates regions} {
     }
     set terminals {}
     foreach net $region_nets {
-        set top [expr {$oy + $below - [lsearch $region_nets $net] * $track_pitch}]
+        set top [expr {$oy + $region_track - [lsearch $region_nets $net] * $track_pitch}]
         dict set terminals $net [rect m2 $left [expr {$top - $track}] $right $top]
     }
     foreach net $gate_nets {
-        set bottom [expr {$oy + $pad_m1_top + $via_end + [lsearch $gate_nets $net] * $track_pitch}]
+        set bottom [expr {$oy + $gate_track + [lsearch $gate_nets $net] * $track_pitch}]
         dict set terminals $net [rect m2 $left $bottom $right [expr {$bottom + $track}]]
     }
+    return $terminals
+}
 
-    # SOURCE AND DRAIN COLUMNS
+# A contact column in each region with a net, and a via down to its track.
+proc vanq::row_columns {type oy centres regions widths terminals} {
+    set contact [dict get {n ndiff_contact p pdiff_contact} $type]
+    set cut [rule contact.size]
+    set enclosure [rule contact.diff_enclosure_end]
+    set via [rule via1.size]
     set h [half $cut]
-    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * $m1_side}]]]
-    set region_widths [list [lindex $widths 0] {*}$widths]
-    foreach x $centres net $regions w_region $region_widths open_region [lmap flag $contacted { expr {!$flag} }] {
-        if {$open_region} { continue }
-        set box [list [expr {$x - $h}] [expr {$oy + $enclosure}] [expr {$x + $h}] [expr {$oy + $w_region - $enclosure}]]
+    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * [rule m1.cut_enclosure]}]]]
+    foreach x $centres net $regions w $widths {
+        if {$net eq ""} { continue }
+        set box [list [expr {$x - $h}] [expr {$oy + $enclosure}] [expr {$x + $h}] [expr {$oy + $w - $enclosure}]]
         set metal [contact $contact $box]
         lassign [centre [dict get $terminals $net]] - y
         via $x $y
-        rect m1 [expr {$x - $m1_half}] [expr {$y - $via / 2.0 - $via_end}] [expr {$x + $m1_half}] [lindex $metal 3]
+        rect m1 [expr {$x - $m1_half}] [expr {$y - $via / 2.0 - [rule via1.m1_enclosure_end]}] [expr {$x + $m1_half}] [lindex $metal 3]
     }
+}
 
-    # GATE PADS
-    foreach x $gate_centres net $gates l $lengths {
+# A poly pad on each gate, and a via up to its track where the gate has a net.
+proc vanq::row_pads {oy levels centres gates lengths terminals} {
+    dict with levels {}
+    set cut [rule contact.size]
+    set pad_end [rule contact.poly_enclosure_end]
+    set via [rule via1.size]
+    set h [half $cut]
+    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * [rule m1.cut_enclosure]}]]]
+    foreach x $centres net $gates l $lengths {
         set poly_half [half [most [expr {$cut + 2 * [rule contact.poly_enclosure]}] $l]]
         rect poly [expr {$x - $poly_half}] [expr {$oy + $pad_bottom - $pad_end}] [expr {$x + $poly_half}] [expr {$oy + $pad_top + $pad_end}]
-        set box [list [expr {$x - $h}] [expr {$oy + $pad_bottom}] [expr {$x + $h}] [expr {$oy + $pad_top}]]
-        set metal [contact poly_contact $box]
+        set metal [contact poly_contact [list [expr {$x - $h}] [expr {$oy + $pad_bottom}] [expr {$x + $h}] [expr {$oy + $pad_top}]]]
         if {$net ne ""} {
             lassign [centre [dict get $terminals $net]] - y
             via $x $y
-            rect m1 [expr {$x - $m1_half}] [lindex $metal 1] [expr {$x + $m1_half}] [expr {$y + $via / 2.0 + $via_end}]
+            rect m1 [expr {$x - $m1_half}] [lindex $metal 1] [expr {$x + $m1_half}] [expr {$y + $via / 2.0 + [rule via1.m1_enclosure_end]}]
         }
     }
-
-    row_dummies $name $oy $gates $regions $centres $gate_centres $widths $pad_bottom $pad_top $m1_half
-
-    set drawn [since $mark]
-    dict create name $name type $type bbox [bounds $drawn] terminals $terminals diffusion $diffusion \
-        pitch [format %.4f [on_grid $pitch]] gates $gates gate_centres [lmap x $gate_centres { format %.4f $x }]
 }
 
 proc vanq::row_column {} {

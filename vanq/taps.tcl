@@ -104,33 +104,15 @@ proc vanq::rail {name args} {
     set opt [options {type required length required width "" origin {0 0} strap 0 above {} below {}} $args]
     set type [dict get $opt type]
     if {$type ni {n p}} { error "vanq: -type must be n or p, not '$type'" }
-    set cut [rule contact.size]
-    set enclosure [rule contact.tap_enclosure]
-    set end [rule contact.tap_enclosure_end]
-    set width [dict get $opt width]
-    if {$width eq ""} { set width [up [expr {$cut + 2 * $enclosure}]] }
-    gridded "rail width" $width
-    if {$width < $cut + 2 * $enclosure - $rounding * [rule grid]} {
-        error "vanq: rail width $width um is below [kit]'s contact.size plus twice contact.tap_enclosure, [format %g [expr {$cut + 2 * $enclosure}]] um ([source contact.size], [source contact.tap_enclosure])"
-    }
-    set length [dict get $opt length]
-    gridded "rail length" $length
-    set strap [dict get $opt strap]
-    if {$strap ni {0 1}} { error "vanq: rail -strap must be 0 or 1, not '$strap'" }
-    set least [up [most [expr {$cut + 2 * $end}] [expr {[rule m1.area] / [rule m1.width]}]]]
-    set rules "contact.tap_enclosure_end ([source contact.tap_enclosure_end]) and m1.area ([source m1.area])"
-    if {$strap} {
-        set least [most $least [expr {[rule via1.size] + 2 * [rule via1.m1_enclosure_end]}]]
-        append rules " and via1.m1_enclosure_end ([source via1.m1_enclosure_end])"
-    }
-    if {$length < $least - $rounding * [rule grid]} {
-        error "vanq: rail length $length um is below [kit]'s least of [format %g $least] um, set by $rules"
-    }
+    lassign [rail_checks $opt] width length strap
     if {[llength [dict get $opt origin]] != 2} { error "vanq: -origin takes x y, not '[dict get $opt origin]'" }
     gridded origin {*}[dict get $opt origin]
     lassign [dict get $opt origin] x0 y0
 
     # CROSS SECTION
+    set cut [rule contact.size]
+    set enclosure [rule contact.tap_enclosure]
+    set end [rule contact.tap_enclosure_end]
     set via [rule via1.size]
     set metal [most [expr {$cut + 2 * [rule m1.cut_enclosure]}] [rule m1.width]]
     if {$strap} { set metal [most $metal [expr {$via + 2 * [rule via1.m1_enclosure]}]] }
@@ -147,26 +129,7 @@ proc vanq::rail {name args} {
         set against [dict get $opt below]
         set side below
     }
-    if {$against ne ""} {
-        if {![dict exists $against bbox]} { error "vanq: -$side takes the result of a primitive" }
-        set spaces [list [expr {[rule m1.space] + $reach}] [expr {[rule diff.space] + $width / 2.0}]]
-        if {$strap} { lappend spaces [expr {[rule m2.space] + $reach}] }
-        lassign [dict get $against bbox] - b0 - b1
-        set edge [expr {$side eq "above" ? $b1 : $b0}]
-        if {[dict exists $against well]} {
-            lassign [dict get $against well] - w0 - w1
-            if {$type eq "p"} {
-                set well_edge [expr {$side eq "above" ? $w1 : $w0}]
-                set distance [expr {($well_edge - $edge) * ($side eq "above" ? 1 : -1)}]
-                lappend spaces [expr {$distance + [rule nwell.ptap_space] + $width / 2.0}]
-            }
-        } elseif {$type eq "n"} {
-            lappend spaces [expr {[rule nwell.ndiff_space] + $well_reach}]
-        }
-        set offset [up [most {*}$spaces]]
-        set middle [expr {$side eq "above" ? $edge + $offset : $edge - $offset}]
-        set y0 [on_grid [expr {$middle - $width / 2.0}]]
-    }
+    if {$against ne ""} { set y0 [rail_place $type $width $reach $strap $well_reach $against $side] }
     set y1 [expr {$y0 + $width}]
     set x1 [expr {$x0 + $length}]
     set middle [expr {$y0 + [half $width]}]
@@ -202,4 +165,54 @@ proc vanq::rail {name args} {
         dict set result bbox [bounds [list $drawn $well]]
     }
     return $result
+}
+
+proc vanq::rail_checks {opt} {
+    variable rounding
+    set cut [rule contact.size]
+    set enclosure [rule contact.tap_enclosure]
+    set end [rule contact.tap_enclosure_end]
+    set width [dict get $opt width]
+    if {$width eq ""} { set width [up [expr {$cut + 2 * $enclosure}]] }
+    gridded "rail width" $width
+    if {$width < $cut + 2 * $enclosure - $rounding * [rule grid]} {
+        error "vanq: rail width $width um is below [kit]'s contact.size plus twice contact.tap_enclosure, [format %g [expr {$cut + 2 * $enclosure}]] um ([source contact.size], [source contact.tap_enclosure])"
+    }
+    set length [dict get $opt length]
+    gridded "rail length" $length
+    set strap [dict get $opt strap]
+    if {$strap ni {0 1}} { error "vanq: rail -strap must be 0 or 1, not '$strap'" }
+    set least [up [most [expr {$cut + 2 * $end}] [expr {[rule m1.area] / [rule m1.width]}]]]
+    set rules "contact.tap_enclosure_end ([source contact.tap_enclosure_end]) and m1.area ([source m1.area])"
+    if {$strap} {
+        set least [most $least [expr {[rule via1.size] + 2 * [rule via1.m1_enclosure_end]}]]
+        append rules " and via1.m1_enclosure_end ([source via1.m1_enclosure_end])"
+    }
+    if {$length < $least - $rounding * [rule grid]} {
+        error "vanq: rail length $length um is below [kit]'s least of [format %g $least] um, set by $rules"
+    }
+    list $width $length $strap
+}
+
+# The middle of a rail against the box of another primitive, a well of which an n rail joins and a p rail's tap
+# keeps clear. A primitive with no well is taken to hold NMOS diffusion anywhere in its box.
+proc vanq::rail_place {type width reach strap well_reach against side} {
+    if {![dict exists $against bbox]} { error "vanq: -$side takes the result of a primitive" }
+    set spaces [list [expr {[rule m1.space] + $reach}] [expr {[rule diff.space] + $width / 2.0}]]
+    if {$strap} { lappend spaces [expr {[rule m2.space] + $reach}] }
+    lassign [dict get $against bbox] - b0 - b1
+    set edge [expr {$side eq "above" ? $b1 : $b0}]
+    if {[dict exists $against well]} {
+        lassign [dict get $against well] - w0 - w1
+        if {$type eq "p"} {
+            set well_edge [expr {$side eq "above" ? $w1 : $w0}]
+            set distance [expr {($well_edge - $edge) * ($side eq "above" ? 1 : -1)}]
+            lappend spaces [expr {$distance + [rule nwell.ptap_space] + $width / 2.0}]
+        }
+    } elseif {$type eq "n"} {
+        lappend spaces [expr {[rule nwell.ndiff_space] + $well_reach}]
+    }
+    set offset [up [most {*}$spaces]]
+    set middle [expr {$side eq "above" ? $edge + $offset : $edge - $offset}]
+    on_grid [expr {$middle - $width / 2.0}]
 }
