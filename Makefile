@@ -4,7 +4,7 @@ CELLS := prim_pair_n prim_pair_p prim_device_min prim_starved prim_moscap_n prim
 TCLSH ?= tclsh
 LIBRARY := $(wildcard vanq/*.tcl)
 
-.PHONY: all layouts test check signoff characterise sizing compare sweep clean
+.PHONY: all layouts test check signoff characterise sizing compare sweep primitives clean
 
 all: layouts
 
@@ -31,6 +31,9 @@ compare:
 
 sweep:
 	$(TCLSH) sizing/sweep.tcl $(KIT) --write
+
+primitives:
+	$(TCLSH) sizing/primitives.tcl $(KIT) --write
 
 # The kits run one after the other, each whole.
 signoff: layouts

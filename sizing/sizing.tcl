@@ -363,12 +363,12 @@ proc sizing::spice_number {text} {
 }
 
 # DOCUMENT BLOCKS
-# A block of doc/sizing.md between two markers is the output of one script, so a test can hold the two together.
-proc sizing::block {text word script kit section} {
+# A block of a document between two markers is the output of one script, so a test can hold the two together.
+proc sizing::block {text word script kit section {document doc/sizing.md}} {
     set first "<!-- $word $kit: made by tclsh sizing/$script $kit --write -->"
     set last "<!-- end of $word $kit -->"
     set start [string first $first $text]
     set end [string first $last $text]
-    if {$start < 0 || $end < $start} { error "sizing: doc/sizing.md has no $word block for $kit" }
+    if {$start < 0 || $end < $start} { error "sizing: $document has no $word block for $kit" }
     string cat [string range $text 0 [expr {$start + [string length $first] - 1}]] \n\n $section \n\n [string range $text $end end]
 }
