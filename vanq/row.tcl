@@ -55,7 +55,7 @@ proc vanq::row {name opt gates regions} {
     set region_widths [list [lindex $widths 0] {*}$widths]
     row_columns $type $oy $centres [lindex $nets 1] $region_widths $terminals
     row_pads $oy $levels $gate_centres $gates $lengths $terminals
-    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * [rule m1.cut_enclosure]}]]]
+    set m1_half [row_metal_half]
     row_dummies $name $oy $gates $regions $centres $gate_centres $widths [dict get $levels pad_bottom] [dict get $levels pad_top] $m1_half
 
     set drawn [since $mark]
@@ -118,16 +118,15 @@ proc vanq::row_columns {type oy centres regions widths terminals} {
     set contact [dict get {n ndiff_contact p pdiff_contact} $type]
     set cut [rule contact.size]
     set enclosure [rule contact.diff_enclosure_end]
-    set via [rule via1.size]
     set h [half $cut]
-    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * [rule m1.cut_enclosure]}]]]
+    set m1_half [row_metal_half]
     foreach x $centres net $regions w $widths {
         if {$net eq ""} { continue }
         set box [list [expr {$x - $h}] [expr {$oy + $enclosure}] [expr {$x + $h}] [expr {$oy + $w - $enclosure}]]
         set metal [contact $contact $box]
         lassign [centre [dict get $terminals $net]] - y
         via $x $y
-        rect m1 [expr {$x - $m1_half}] [expr {$y - $via / 2.0 - [rule via1.m1_enclosure_end]}] [expr {$x + $m1_half}] [lindex $metal 3]
+        rect m1 [expr {$x - $m1_half}] [expr {$y - [rule via1.size] / 2.0 - [rule via1.m1_enclosure_end]}] [expr {$x + $m1_half}] [lindex $metal 3]
     }
 }
 
@@ -138,7 +137,7 @@ proc vanq::row_pads {oy levels centres gates lengths terminals} {
     set pad_end [rule contact.poly_enclosure_end]
     set via [rule via1.size]
     set h [half $cut]
-    set m1_half [half [most [rule m1.width] [expr {$cut + 2 * [rule m1.cut_enclosure]}]]]
+    set m1_half [row_metal_half]
     foreach x $centres net $gates l $lengths {
         set poly_half [half [most [expr {$cut + 2 * [rule contact.poly_enclosure]}] $l]]
         rect poly [expr {$x - $poly_half}] [expr {$oy + $pad_bottom - $pad_end}] [expr {$x + $poly_half}] [expr {$oy + $pad_top + $pad_end}]
@@ -149,6 +148,11 @@ proc vanq::row_pads {oy levels centres gates lengths terminals} {
             rect m1 [expr {$x - $m1_half}] [lindex $metal 1] [expr {$x + $m1_half}] [expr {$y + $via / 2.0 + [rule via1.m1_enclosure_end]}]
         }
     }
+}
+
+# Half the width of the metal 1 over a contact column or a gate pad.
+proc vanq::row_metal_half {} {
+    half [most [rule m1.width] [expr {[rule contact.size] + 2 * [rule m1.cut_enclosure]}]]
 }
 
 proc vanq::row_column {} {
