@@ -47,6 +47,17 @@ The result also holds the bbox, the well and both rows as drawn. The well is not
 | prim_moscap_n | two NMOS fingers of 2.0/2.0 um, inside a p ring | G SD VSS |
 | prim_rail | an NMOS of 1.0/0.5 um from a strapped VDD rail to a VSS rail | G VDD VSS |
 
+Every showcase cell passes DRC (Magic and the kit's KLayout deck), LVS and extraction on both kits in the CI run of commit f069571 on 2026-12-23 (`.ci/run` on a fresh clone, both `signoff run` configurations whole). Their areas from that run, ring included:
+
+| Cell | sky130, um2 | SG13G2, um2 |
+|---|---|---|
+| prim_starved | 83.5 | 53.8 |
+| prim_moscap_p | 37.3 | 32.2 |
+| prim_moscap_n | 31.3 | 32.2 |
+| prim_rail | 19.8 | 19.0 |
+
+Outside CI, five more stacks and capacitors were drawn and run through DRC and LVS on both kits, all clean: both rows starved with two fingers each, an NMOS-starved stack of three fingers, a PMOS-starved stack of three fingers over an NMOS row of two, an NMOS capacitor of three fingers and a PMOS capacitor of two. Their widths differ within every stack.
+
 ## Characterisation
 
 We characterise two of the layout primitives on their hand-written schematics at the tt corner of the locked limits and 27 C, with VDD at 1.8 V on sky130 and 1.2 V on SG13G2. The two MOS capacitors set the load of the pixel's delay node, and the current-starved inverter sets how fast that node charges.
