@@ -56,7 +56,7 @@ Every showcase cell passes DRC (Magic and the kit's KLayout deck), LVS and extra
 | prim_moscap_n | 31.3 | 32.2 |
 | prim_rail | 19.8 | 19.0 |
 
-Outside CI, five more stacks and capacitors were drawn and run through DRC and LVS on both kits, all clean: both rows starved with two fingers each, an NMOS-starved stack of three fingers, a PMOS-starved stack of three fingers over an NMOS row of two, an NMOS capacitor of three fingers and a PMOS capacitor of two. Their widths differ within every stack.
+Outside CI, eight more stacks and capacitors were drawn and run through DRC and LVS on both kits, all clean: both rows starved with two fingers each, an NMOS-starved stack of three fingers, a PMOS-starved stack of three fingers over an NMOS row of two, stacks of equal widths, every device at the kit's least width and length, starving devices narrower than their inverter devices, an NMOS capacitor of three fingers and a PMOS capacitor of two.
 
 ## Characterisation
 
