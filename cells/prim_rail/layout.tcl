@@ -3,7 +3,7 @@ set device [vanq::device device -type n -w 1.0 -l 0.5]
 set box [dict get $device bbox]
 set left [vanq::lane $box left 0]
 set right [vanq::lane $box right 0]
-set span [list -origin [list [expr {$left - 1.0}] 0] -length [expr {$right - $left + 2.0}]]
+set span [list -origin [list $left 0] -length [expr {$right - $left}]]
 set vss [vanq::rail vss -type p {*}$span -below $device]
 set vdd [vanq::rail vdd -type n {*}$span -strap 1 -above $device]
 
