@@ -47,14 +47,14 @@ The result also holds the bbox, the well and both rows as drawn. The well is not
 | prim_moscap_n | two NMOS fingers of 2.0/2.0 um, inside a p ring | G SD VSS |
 | prim_rail | an NMOS of 1.0/0.5 um from a strapped VDD rail to a VSS rail | G VDD VSS |
 
-Every showcase cell passes DRC (Magic and the kit's KLayout deck), LVS and extraction on both kits in the CI run of commit f069571 on 2026-12-23 (`.ci/run` on a fresh clone, both `signoff run` configurations whole). Their areas from that run, ring included:
+Every showcase cell passes DRC (Magic and the kit's KLayout deck), LVS and extraction on both kits in `signoff run --only drc,lvs,pex` of both configurations at commit ec03b96 on 2026-12-23, which gave the areas below, ring included.
 
 | Cell | sky130, um2 | SG13G2, um2 |
 |---|---|---|
 | prim_starved | 83.5 | 53.8 |
 | prim_moscap_p | 37.3 | 32.2 |
 | prim_moscap_n | 31.3 | 32.2 |
-| prim_rail | 19.8 | 19.0 |
+| prim_rail | 10.5 | 10.3 |
 
 Outside CI, eight more stacks and capacitors were drawn and run through DRC and LVS on both kits, all clean: both rows starved with two fingers each, an NMOS-starved stack of three fingers, a PMOS-starved stack of three fingers over an NMOS row of two, stacks of equal widths, every device at the kit's least width and length, starving devices narrower than their inverter devices, an NMOS capacitor of three fingers and a PMOS capacitor of two.
 
