@@ -47,7 +47,7 @@ The result also holds the bbox, the well and both rows as drawn. The well is not
 | prim_moscap_n | two NMOS fingers of 2.0/2.0 um, inside a p ring | G SD VSS |
 | prim_rail | an NMOS of 1.0/0.5 um from a strapped VDD rail to a VSS rail | G VDD VSS |
 
-Every showcase cell passes DRC (Magic and the kit's KLayout deck), LVS and extraction on both kits in `signoff run --only drc,lvs,pex` of both configurations at commit ec03b96 on 2026-12-23, which gave the areas below (ring included where the cell has one).
+Every showcase cell passes DRC (the kit's KLayout decks on both kits, and Magic's rules as well on sky130), LVS and extraction on both kits in `signoff run --only drc,lvs,pex` of both configurations at commit ec03b96 on 2026-12-23, which gave the areas below (ring included where the cell has one).
 
 | Cell | sky130, um2 | SG13G2, um2 |
 |---|---|---|
