@@ -189,18 +189,7 @@ proc compare::measure {kits} {
 }
 
 # SECTION
-proc compare::table {header rows} {
-    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
-    foreach row $rows { lappend lines "| [join $row { | }] |" }
-    join $lines \n
-}
-
-proc compare::fixed {digits value {blank off}} {
-    if {$value eq ""} { return $blank }
-    format %.${digits}f $value
-}
-
-proc compare::ns {value} { fixed 2 [expr {$value eq "" ? "" : $value * 1e9}] }
+proc compare::ns {value} { sizing::fixed 2 [expr {$value eq "" ? "" : $value * 1e9}] }
 
 # The simulated and hand columns of a point, or the run's problem in their place.
 proc compare::columns {point} {
@@ -209,11 +198,11 @@ proc compare::columns {point} {
         return [list "run failed: $problem" - - - - - - -]
     }
     set figures [dict get $point figures]
-    list [fixed 3 [dict get $figures overdrive]] \
-        [fixed 3 [expr {[dict get $figures measured] * 1e9}]] [fixed 3 [expr {[dict get $figures raw] * 1e9}]] \
-        [fixed 3 [dict get $figures difference]] \
+    list [sizing::fixed 3 [dict get $figures overdrive]] \
+        [sizing::fixed 3 [expr {[dict get $figures measured] * 1e9}]] [sizing::fixed 3 [expr {[dict get $figures raw] * 1e9}]] \
+        [sizing::fixed 3 [dict get $figures difference]] \
         [ns [dict get $figures refined]] [ns [dict get $figures equation]] \
-        [fixed 2 [dict get $figures refined_ratio]] [fixed 2 [dict get $figures equation_ratio]]
+        [sizing::fixed 2 [dict get $figures refined_ratio]] [sizing::fixed 2 [dict get $figures equation_ratio]]
 }
 
 proc compare::section {kit {results ""}} {
@@ -228,23 +217,23 @@ proc compare::section {kit {results ""}} {
     dict for {name point} [dict get $result points] {
         set setting [dict get $point setting]
         if {[dict get $point kind] eq "vhold"} {
-            lappend vhold_rows [list [fixed 3 $setting] {*}[columns $point]]
+            lappend vhold_rows [list [sizing::fixed 3 $setting] {*}[columns $point]]
             set last $setting
             continue
         }
-        set label [fixed 2 [expr {$setting * 1e6}]]
+        set label [sizing::fixed 2 [expr {$setting * 1e6}]]
         if {$setting == $least} { append label " (i_hold_min)" }
-        set hand [fixed 3 [expr {[dict get $design corners tt vdd] - [sizing::replica_drop $design tt $setting]}]]
+        set hand [sizing::fixed 3 [expr {[dict get $design corners tt vdd] - [sizing::replica_drop $design tt $setting]}]]
         set simulated -
-        if {[dict exists $point figures]} { set simulated [fixed 3 [dict get $point figures vhold]] }
+        if {[dict exists $point figures]} { set simulated [sizing::fixed 3 [dict get $point figures vhold]] }
         lappend bias_rows [list $label $simulated $hand {*}[columns $point]]
     }
     set measures {{.meas, ns} {Raw, ns} {Raw against .meas, %} {Refined, ns} {Equation (3), ns} {Refined / .meas} {Equation (3) / .meas}}
     set out {}
-    lappend out "Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to [fixed 3 $last] V, the replica's VHOLD at i_hold_min = [fixed 2 [expr {$least * 1e6}]] uA by the device table, from `$command`:" ""
-    lappend out [table [list {VHOLD, V} {Overdrive of M5, V} {*}$measures] $vhold_rows] ""
+    lappend out "Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to [sizing::fixed 3 $last] V, the replica's VHOLD at i_hold_min = [sizing::fixed 2 [expr {$least * 1e6}]] uA by the device table, from `$command`:" ""
+    lappend out [sizing::table [list {VHOLD, V} {Overdrive of M5, V} {*}$measures] $vhold_rows] ""
     lappend out "Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `$command`:" ""
-    lappend out [table [list {I_HOLD, uA} {VHOLD simulated, V} {VHOLD by hand, V} {Overdrive of M5, V} {*}$measures] $bias_rows]
+    lappend out [sizing::table [list {I_HOLD, uA} {VHOLD simulated, V} {VHOLD by hand, V} {Overdrive of M5, V} {*}$measures] $bias_rows]
     join $out \n
 }
 

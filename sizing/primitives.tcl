@@ -351,13 +351,6 @@ proc primitives::problems {results} {
 }
 
 # SECTION
-proc primitives::table {header rows} {
-    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
-    foreach row $rows { lappend lines "| [join $row { | }] |" }
-    join $lines \n
-}
-
-proc primitives::fixed {digits value} { format %.${digits}f $value }
 
 proc primitives::verdict {measured hand} {
     if {[catch {agree figure $measured $hand}]} { return no }
@@ -380,26 +373,26 @@ proc primitives::section {kit results command date} {
         set hand [dict get $entry hand]
         set oxide [dict get $hand oxide]
         set inversion [dict get $entry [dict get $entry inversion]]
-        lappend rows [list $cell [dict get $hand model] "[dict get $oxide parameter] [fixed 3 [expr {[dict get $oxide value] * 1e9}]]" \
-            [fixed 2 [expr {[dict get $hand area] * 1e12}]] [fixed 2 [expr {[dict get $hand value] * 1e15}]] \
-            [fixed 2 [expr {[dict get $entry zero] * 1e15}]] [fixed 2 [expr {[dict get $entry vdd] * 1e15}]] \
+        lappend rows [list $cell [dict get $hand model] "[dict get $oxide parameter] [sizing::fixed 3 [expr {[dict get $oxide value] * 1e9}]]" \
+            [sizing::fixed 2 [expr {[dict get $hand area] * 1e12}]] [sizing::fixed 2 [expr {[dict get $hand value] * 1e15}]] \
+            [sizing::fixed 2 [expr {[dict get $entry zero] * 1e15}]] [sizing::fixed 2 [expr {[dict get $entry vdd] * 1e15}]] \
             [expr {[dict get $entry inversion] eq "zero" ? "0 V" : "VDD"}] \
-            [fixed 4 [expr {$inversion / [dict get $hand value]}]] [verdict $inversion [dict get $hand value]]]
+            [sizing::fixed 4 [expr {$inversion / [dict get $hand value]}]] [verdict $inversion [dict get $hand value]]]
     }
-    lappend out [table {Cell Device {tox, nm} {W L, um2} {Cox W L, fF} {C at gate 0 V, fF} {C at gate VDD, fF} Inversion {Inversion / hand} {Within 30 %}} $rows] ""
+    lappend out [sizing::table {Cell Device {tox, nm} {W L, um2} {Cox W L, fF} {C at gate 0 V, fF} {C at gate VDD, fF} Inversion {Inversion / hand} {Within 30 %}} $rows] ""
     set load [dict get $figures prim_moscap_p]
-    lappend out "The hand delay takes the prim_moscap_p capacitance at gate 0 V, [fixed 2 [expr {[dict get $load zero] * 1e15}]] fF.\
-        Its mean from 0 V to VDD/2, over the swing of OUT, is [fixed 2 [expr {[dict get $load swing] * 1e15}]] fF." ""
+    lappend out "The hand delay takes the prim_moscap_p capacitance at gate 0 V, [sizing::fixed 2 [expr {[dict get $load zero] * 1e15}]] fF.\
+        Its mean from 0 V to VDD/2, over the swing of OUT, is [sizing::fixed 2 [expr {[dict get $load swing] * 1e15}]] fF." ""
 
     set rows {}
     dict for {current entry} [dict get $figures delays] {
         set delay [dict get $entry delay]
         set hand [dict get $entry hand]
-        lappend rows [list [fixed 1 [expr {$current * 1e6}]] [fixed 3 [dict get $entry vp]] [fixed 3 [dict get $entry vp_least]] \
-            [fixed 3 [expr {[dict get $entry current] * 1e6}]] \
-            [fixed 2 [expr {$delay * 1e9}]] [fixed 2 [expr {$hand * 1e9}]] [fixed 4 [expr {$delay / $hand}]] [verdict $delay $hand]]
+        lappend rows [list [sizing::fixed 1 [expr {$current * 1e6}]] [sizing::fixed 3 [dict get $entry vp]] [sizing::fixed 3 [dict get $entry vp_least]] \
+            [sizing::fixed 3 [expr {[dict get $entry current] * 1e6}]] \
+            [sizing::fixed 2 [expr {$delay * 1e9}]] [sizing::fixed 2 [expr {$hand * 1e9}]] [sizing::fixed 4 [expr {$delay / $hand}]] [verdict $delay $hand]]
     }
-    lappend out [table {{Bias current, uA} {VP at rest, V} {Lowest VP, V} {Mean supply current, uA} {Delay, ns} {C dV / I, ns} {Delay / hand} {Within 30 %}} $rows]
+    lappend out [sizing::table {{Bias current, uA} {VP at rest, V} {Lowest VP, V} {Mean supply current, uA} {Delay, ns} {C dV / I, ns} {Delay / hand} {Within 30 %}} $rows]
     join $out \n
 }
 
@@ -409,11 +402,7 @@ proc primitives::replace {text kit section} {
 }
 
 proc primitives::block {text kit} {
-    set first "<!-- primitives $kit: made by tclsh sizing/primitives.tcl $kit --write -->"
-    set start [string first $first $text]
-    set end [string first "<!-- end of primitives $kit -->" $text]
-    if {$start < 0 || $end < $start} { error "primitives: doc/primitives.md has no primitives block for $kit" }
-    lrange [split [string range $text $start $end] \n] 1 end-1
+    sizing::block_lines $text primitives primitives.tcl $kit doc/primitives.md
 }
 
 # The lines of a kit's block that carry figures, all but the one that names the command and date.

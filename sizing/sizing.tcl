@@ -364,11 +364,34 @@ proc sizing::spice_number {text} {
 
 # DOCUMENT BLOCKS
 # A block of a document between two markers is the output of one script, so a test can hold the two together.
+proc sizing::markers {word script kit} {
+    list "<!-- $word $kit: made by tclsh sizing/$script $kit --write -->" "<!-- end of $word $kit -->"
+}
+
 proc sizing::block {text word script kit section {document doc/sizing.md}} {
-    set first "<!-- $word $kit: made by tclsh sizing/$script $kit --write -->"
-    set last "<!-- end of $word $kit -->"
+    lassign [markers $word $script $kit] first last
     set start [string first $first $text]
     set end [string first $last $text]
     if {$start < 0 || $end < $start} { error "sizing: $document has no $word block for $kit" }
     string cat [string range $text 0 [expr {$start + [string length $first] - 1}]] \n\n $section \n\n [string range $text $end end]
+}
+
+# The lines between the two markers of a block.
+proc sizing::block_lines {text word script kit document} {
+    lassign [markers $word $script $kit] first last
+    set start [string first $first $text]
+    set end [string first $last $text]
+    if {$start < 0 || $end < $start} { error "$word: $document has no $word block for $kit" }
+    lrange [split [string range $text $start $end] \n] 1 end-1
+}
+
+proc sizing::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows { lappend lines "| [join $row { | }] |" }
+    join $lines \n
+}
+
+proc sizing::fixed {digits value {blank off}} {
+    if {$value eq ""} { return $blank }
+    format %.${digits}f $value
 }

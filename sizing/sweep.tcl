@@ -85,12 +85,6 @@ proc sweep::write_settings {kit settings} {
 }
 
 # DOCUMENT
-proc sweep::table {header rows} {
-    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
-    foreach row $rows { lappend lines "| [join $row { | }] |" }
-    join $lines \n
-}
-
 proc sweep::section {kit results settings} {
     variable currents
     set corners {tt slow_cold slow_hot fast_cold fast_hot}
@@ -104,10 +98,10 @@ proc sweep::section {kit results settings} {
             }
             lappend rows $row
         }
-        lappend out "$unit:" "" [table [list "I_HOLD, uA" {*}$corners] $rows] ""
+        lappend out "$unit:" "" [sizing::table [list "I_HOLD, uA" {*}$corners] $rows] ""
     }
     set rows [lmap {name current} $settings { list [string toupper $name] [format %.3g [expr {$current * 1e6}]] }]
-    lappend out "The settings at tt, written into benches/$kit/settings.spice:" "" [table {Setting uA} $rows]
+    lappend out "The settings at tt, written into benches/$kit/settings.spice:" "" [sizing::table {Setting uA} $rows]
     join $out \n
 }
 
