@@ -86,7 +86,6 @@ proc vanq::pair {name args} {
 # substrate, which these kits leave at VSS.
 proc vanq::moscap {name args} {
     set opt [options {type required w required l required fingers 1 origin {0 0}} $args]
-    device_checks [dict merge $opt {dummies 0}]
     set device [device $name {*}$args]
     set terminals [dict get $device terminals]
     set plate [dict get $terminals S]
