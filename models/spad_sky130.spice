@@ -22,7 +22,11 @@ vbreakdown cathode avalanche_top {spad_breakdown}
 rseries avalanche_top switch_top {spad_series}
 * The switch conductance is a bounded function of the control, so ringing of the control under the trapezoidal
 * rule can never make it negative.
-bswitch switch_top switch_bottom i=v(switch_top,switch_bottom)*(1e-15+0.5*(1+tanh((v(control)-0.5)/0.03)))
+* A gate on the junction's excess over breakdown lets the switch close only above breakdown, so a trigger while
+* the anode is above ve draws nothing. The gate is fully on from 40 mV, below the latch point of spad_latch times
+* spad_series (50 mV at 500 ohm), and under 1e-4 at 0 V.
+bswitch switch_top switch_bottom i=v(switch_top,switch_bottom)*(1e-15+0.5*(1+tanh((v(control)-0.5)/0.03))
++ *0.5*(1+tanh((v(avalanche_top,anode)-20m)/4m)))
 vavalanche switch_bottom anode 0
 
 * LATCH

@@ -28,6 +28,7 @@ set readers {
     latch {spad-latch-above spad-latch-below}
     rest {spad-rest-anode spad-rest-current}
     step {spad-step}
+    dead {spad-dead}
 }
 
 # DECKS
@@ -126,6 +127,15 @@ proc failure_of {key} {
 proc holds {condition figures} {
     if {$condition} { return ok }
     return $figures
+}
+
+# ok when a trigger below breakdown leaves the branch open and the control's peak shows that the trigger arrived
+proc dead_check {values vdd} {
+    set dead [spice::figure $values dead]
+    set closed [spice::figure $values closed]
+    set anode [spice::figure $values anode]
+    holds [expr {abs($dead) < 1e-6 && $closed > 0.9 && abs($anode - $vdd) < 1e-3}] \
+        "largest branch current $dead A over the trigger, control at $closed, anode at $anode V"
 }
 
 # HAND CAPACITANCE
@@ -299,6 +309,12 @@ foreach kit [dict keys $kits] {
                 holds [expr {abs($top - [dict get $corner vdd]) < 1e-3 && $step < 10e-9}] \
                     "largest current $step A from 11.1 ns to 300 ns, anode at $top V"
             } -result ok
+
+            test spad-dead-$kit-$name-$ve {a trigger with the anode at vdd leaves the branch under 1 uA} -body {
+                set values [spice::figures [log_of [list {*}$key dead]]]
+                dict set report $key dead [spice::figure $values dead]
+                dead_check $values [dict get $corner vdd]
+            } -result ok
         }
     }
 
@@ -312,6 +328,31 @@ foreach kit [dict keys $kits] {
     } -match glob -result {spice: spad_garbled failed in *: Closing "\}" not found*}
 }
 
+# DEAD TIME LIMIT
+test spad-dead-under {a branch current just under 1 uA passes} -body {
+    dead_check [dict create dead 0.99e-6 closed 1.0 anode 1.8] 1.8
+} -result ok
+
+test spad-dead-past {a branch current just over 1 uA fails} -body {
+    dead_check [dict create dead 1.01e-6 closed 1.0 anode 1.8] 1.8
+} -result {largest branch current 1.01e-6 A over the trigger, control at 1.0, anode at 1.8 V}
+
+test spad-dead-past-reverse {a reverse branch current just over 1 uA fails} -body {
+    dead_check [dict create dead -1.01e-6 closed 1.0 anode 1.8] 1.8
+} -result {largest branch current -1.01e-6 A over the trigger, control at 1.0, anode at 1.8 V}
+
+test spad-dead-open {a trigger that never reached the switch fails} -body {
+    dead_check [dict create dead 0.0 closed 0.0 anode 1.8] 1.8
+} -result {largest branch current 0.0 A over the trigger, control at 0.0, anode at 1.8 V}
+
+test spad-dead-garbled {a garbled branch current in the log fails} -body {
+    dead_check [spice::figures "dead = nan\nclosed = 1.000653e+00\nanode = 1.800000e+00\n"] 1.8
+} -returnCodes error -result {spice: the run printed no figure dead}
+
+test spad-dead-missing {a log without the branch current fails} -body {
+    dead_check [spice::figures "closed = 1.000653e+00\nanode = 1.800000e+00\n"] 1.8
+} -returnCodes error -result {spice: the run printed no figure dead}
+
 # FIGURES
 # One line per kit, corner and ve, with a dash where a test did not record the figure.
 proc shown {values name scale format} {
@@ -320,14 +361,14 @@ proc shown {values name scale format} {
 }
 
 puts "\nSPAD FIGURES"
-puts [format "%-7s %-10s %-4s %9s %9s %8s %11s %10s %8s %9s %8s" \
-    kit corner ve C_fF hand_fF peak_mA leakage_nA reverse_V rest_mV anode_fA step_nA]
+puts [format "%-7s %-10s %-4s %9s %9s %8s %11s %10s %8s %9s %8s %8s" \
+    kit corner ve C_fF hand_fF peak_mA leakage_nA reverse_V rest_mV anode_fA step_nA dead_fA]
 dict for {key values} $report {
     lassign $key kit name ve
-    puts [format "%-7s %-10s %-4s %9s %9s %8s %11s %10s %8s %9s %8s" $kit $name $ve \
+    puts [format "%-7s %-10s %-4s %9s %9s %8s %11s %10s %8s %9s %8s %8s" $kit $name $ve \
         [shown $values capacitance 1e15 %.2f] [shown $values hand 1e15 %.2f] [shown $values peak 1e3 %.4f] \
         [shown $values leakage 1e9 %.4f] [shown $values reverse 1 %.3f] [shown $values rest 1e3 %.3f] \
-        [shown $values current 1e15 %.2f] [shown $values step 1e9 %.3f]]
+        [shown $values current 1e15 %.2f] [shown $values step 1e9 %.3f] [shown $values dead 1e15 %.2f]]
 }
 
 cleanupTests

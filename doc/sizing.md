@@ -15,7 +15,7 @@ The SPAD is the subcircuit spad in models/spad_sky130.spice and models/spad_sg13
 | Coupling and return | 1 nF to the anode, 1 Mohm to a copy of V(anode) | |
 | Trigger | parameter trigger, the 50 % point of a 10 ps edge held for 20 ps; period repeats it | |
 
-The latch control is smooth. A tanh of the trigger closes the switch, and a tanh of the branch current above 100 uA holds it only while the switch is already closed. The product gives the hysteresis, and an RC of 2 ps on the control keeps the edges clean. The operating point therefore starts open.
+The latch control is smooth. A tanh of the trigger closes the switch, and a tanh of the branch current above 100 uA holds it only while the switch is already closed. The product gives the hysteresis, and an RC of 2 ps on the control keeps the edges clean. The operating point therefore starts open. The switch conducts only while the junction is above breakdown, since a tanh of the excess v(avalanche_top, anode) gates it, fully on from 40 mV and under 1e-4 at 0 V.
 
 The model tests (tests/spad.test, run by make test on 2026-12-23) gave these figures at Ve = 0.9 V, with Ve = 1.0 V in brackets. Leakage is the kit diode's current at its operating bias, and step the largest current into the anode from 1 ns to 300 ns after it steps to VDD.
 
@@ -27,7 +27,7 @@ The model tests (tests/spad.test, run by make test on 2026-12-23) gave these fig
 | fast_cold | 29.83 / 29.83 | 37.91 / 37.92 | 0.011 (0.011) | 24.1 (33.8) | 0.059 (0.059) | 23.9 (33.4) |
 | fast_hot | 30.28 / 30.28 | 38.42 / 38.44 | 0.031 (0.031) | 70.3 (88.3) | 0.06 (0.06) | 68.4 (85.9) |
 
-The peak current is 0.8991 mA at Ve = 0.9 V, which is Ve over R_S plus the 1 ohm of the closed switch. A current of 102 uA stays latched and one of 98 uA opens at every corner. The anode rests within 3.2 mV of VSS under M1 and M2, and the DC current into a held anode is 4 fA, the off conductance of the switch.
+The peak current is 0.8991 mA at Ve = 0.9 V, which is Ve over R_S plus the 1 ohm of the closed switch. A current of 102 uA stays latched and one of 98 uA opens at every corner. The anode rests within 3.2 mV of VSS under M1 and M2, and the DC current into a held anode is 4 fA, the off conductance of the switch. With the anode held at VDD, a trigger left at most 1.08 fA in the branch on sky130 and 0.42 fA on SG13G2 (test spad-dead, make test on 2026-12-23), against a limit of 1 uA.
 
 Two figures differ from the plan. The SG13G2 junction is 38.3 fF at tt, not 54 fF, and the hand sum of the dparea card alone gives 37.4 fF. The SG13G2 diode leaks 40.8 nA at 27 C and 70.3 nA at 80 C at 11.2 V, not 65 nA and 113 nA, because 24 to 70 mV of the bias drops across the return. That leakage also sets the one miss of the model. When the anode steps to VDD, the leakage falls and the change flows into the anode through the coupling capacitor for times far below 1 ms, so 24 to 86 nA reach the anode where 10 nA is the limit. The sky130 diode of the combined models has a soft breakdown too, 31 nA at slow_hot and Ve = 1.0 V, which misses the same test there. The return goes to a copy of V(A), so this is the kit diode's own current, and a return to VSS would give 1.2 to 2 uA. Its effect in the pixel is a load of under 0.1 uA on node A while A is held at VDD. The eleven cases are listed in tests/misses.
 
@@ -285,7 +285,7 @@ Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.00 | 0.833 | 0.833 | -0.036 | 726.266 | 726.266 | 0.000 | 808.95 | off | 1.11 | off |
 | 1.22 (i_hold_min) | 0.822 | 0.822 | -0.024 | 596.260 | 596.260 | 0.000 | 663.15 | off | 1.11 | off |
-| 2.00 | 0.793 | 0.793 | 0.004 | 366.739 | 366.739 | 0.000 | 404.64 | 57.77 | 1.10 | 0.16 |
+| 2.00 | 0.793 | 0.793 | 0.004 | 366.576 | 366.576 | 0.000 | 404.64 | 57.77 | 1.10 | 0.16 |
 | 5.00 | 0.738 | 0.737 | 0.060 | 149.445 | 149.444 | 0.000 | 161.97 | 4.38 | 1.08 | 0.03 |
 | 10.00 | 0.691 | 0.691 | 0.107 | 76.679 | 76.679 | 0.000 | 81.06 | 2.46 | 1.06 | 0.03 |
 | 20.00 | 0.635 | 0.634 | 0.163 | 40.093 | 40.093 | 0.000 | 40.59 | 1.61 | 1.01 | 0.04 |
