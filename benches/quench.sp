@@ -15,6 +15,7 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 * FIGURES AS NODES
 .param trigger=10n
 vtrigger_at trigger_at 0 {trigger}
+vseries_at series_at 0 {spad_series}
 vexcess_at excess_at 0 {ve}
 bexcess excess 0 v=v(cathode)-v(va)-spad_breakdown
 

@@ -14,6 +14,7 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 
 .param trigger=10n
 vtrigger_at trigger_at 0 {trigger}
+vseries_at series_at 0 {spad_series}
 vwindow_at window_at 0 {window_max}
 
 .nodeset v(va)=0 v(out)=0 v(xdut.sense)={vdd} v(xdut.dly)=0 v(xdut.dlyb)={vdd} v(xdut.reset)=0 v(xspad.control)=0
