@@ -17,6 +17,17 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 vtrigger_at trigger_at 0 {trigger}
 vwindow_at window_at 0 {window}
 
+* STEP
+* The pace source puts a breakpoint every pace over the event span, the trigger and the rise of OUT, which holds
+* the step there to at most pace. Elsewhere coarse caps it at 20 ps, over the fall of OUT too: a span of
+* breakpoints over the fall made the run stop with too small a time step at sky130 slow_hot and fast_hot, and at
+* sky130 slow_hot a run at 2 ps over the fall moved dead_ns by 0.15 %.
+.param pace=10p
+.param coarse=20p
+.param event_span=2n
+.csparam coarse={coarse}
+vpace_event pace_event 0 pulse(0 1 {trigger-100p} {pace} {pace} {pace} {4*pace} {ceil(event_span/(4*pace))})
+
 .nodeset v(va)=0 v(out)=0 v(xdut.sense)={vdd} v(xdut.dly)=0 v(xdut.dlyb)={vdd} v(xdut.reset)=0 v(xspad.control)=0
 
 .control
@@ -24,7 +35,7 @@ set num_threads=1
 
 * ONE EVENT AT I_30
 * The run stops at the end of the window, and an edge after it fails its measure.
-tran 1p 210n 0 20p
+tran 1p 210n 0 $&coarse
 let trigger = v(trigger_at)[0]
 let half = 0.5 * v(vdd)[0]
 let window = v(window_at)[0]
@@ -42,13 +53,14 @@ let falling = v(out) * (time ge up) + 10 * (time lt up)
 meas tran down when falling=$&half fall=1
 * signoff judges the mean plus and minus three sigma of the figure against the row, so the figure is the dead
 * time less the 30 ns that I_30 is set for, and the row holds the spread with the offset at tt counted in it.
+let fired = (up lt stop) and (down lt stop)
 let dead_ns = window * 1e9
-if (up lt stop) and (down lt stop)
+if fired
   let dead_ns = (down - up) * 1e9 - 30
 end
 let width_ns = (down - up) * 1e9
 let window_ns = window * 1e9
-print dead_ns width_ns window_ns
+print dead_ns width_ns window_ns fired
 rusage totalcputime
 .endc
 .end

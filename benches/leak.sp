@@ -18,11 +18,19 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 .param settled=1u
 vsettled_at settled_at 0 {settled}
 
+* STEP
+* The pace source puts a breakpoint every pace over the rise of RSTN, which sets the state at rest, and coarse caps
+* the step elsewhere.
+.param pace=10p
+.param coarse=10n
+.csparam coarse={coarse}
+vpace_rstn pace_rstn 0 pulse(0 1 1.9n {pace} {pace} {pace} {4*pace} {ceil(400p/(4*pace))})
+
 .nodeset v(va)=0 v(out)=0 v(xdut.sense)={vdd} v(xdut.dly)=0 v(xdut.dlyb)={vdd} v(xdut.reset)=0 v(xspad.control)=0
 
 .control
 set num_threads=1
-tran 1p 1.01u 0 10n
+tran 1p 1.01u 0 $&coarse
 
 let settled = v(settled_at)[0]
 let supply = v(vdd)[0]
@@ -42,6 +50,8 @@ let static_na = average * 1e9
 if rest
   let static_na = static * 1e9
 end
-print static_na rest
+* A pixel not at rest has fired on its own.
+let fired = 1 - rest
+print static_na rest fired
 .endc
 .end

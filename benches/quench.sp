@@ -19,11 +19,17 @@ vseries_at series_at 0 {spad_series}
 vexcess_at excess_at 0 {ve}
 bexcess excess 0 v=v(cathode)-v(va)-spad_breakdown
 
+* STEP
+* The whole run is at the fine step, so it paces every edge.
+.param pace=2p
+.param coarse=2p
+.csparam coarse={coarse}
+
 .nodeset v(va)=0 v(out)=0 v(xdut.sense)={vdd} v(xdut.dly)=0 v(xdut.dlyb)={vdd} v(xdut.reset)=0 v(xspad.control)=0
 
 .control
 set num_threads=1
-tran 0.5p 15n 0 2p
+tran 0.5p 15n 0 $&coarse
 
 let trigger = v(trigger_at)[0]
 let supply = v(vdd)[0]
@@ -71,9 +77,10 @@ end
 if rest and (high lt stop) and (quenched lt stop)
   let quench_v_ps = (quenched - trigger) * 1e12
 end
+let fired = rest and (high lt stop)
 let peak_ua = peak * 1e6
 let agree_pct = 100 * abs(quench_ps - quench_v_ps) / max(quench_ps, quench_v_ps)
-print quench_ps quench_v_ps peak_ua agree_pct
+print quench_ps quench_v_ps peak_ua agree_pct fired
 print rest_a rest_out rest_reset high
 .endc
 .end

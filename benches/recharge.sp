@@ -17,41 +17,87 @@ vtrigger_at trigger_at 0 {trigger}
 vseries_at series_at 0 {spad_series}
 vwindow_at window_at 0 {window_max}
 
+* STEP
+* Each pace source puts a breakpoint every pace over its span, which holds the step there to at most pace, and
+* coarse caps it elsewhere. The event span covers the trigger, the avalanche and the quench. The reset span lies
+* beyond the run in the first pass, and the second pass places it around the rise of RESET found in the first.
+.param pace=10p
+.param coarse=2n
+.param event_span=2n
+.param reset_from=1
+.param reset_span=15n
+.csparam coarse={coarse}
+vpace_event pace_event 0 pulse(0 1 {trigger-100p} {pace} {pace} {pace} {4*pace} {ceil(event_span/(4*pace))})
+vpace_reset pace_reset 0 pulse(0 1 {reset_from} {pace} {pace} {pace} {4*pace} {ceil(reset_span/(4*pace))})
+* A lead of 10 ns at 100 ps steps the coarse step down to the span.
+vlead_reset lead_reset 0 pulse(0 1 {reset_from-10n} 100p 100p 100p 400p 25)
+
 .nodeset v(va)=0 v(out)=0 v(xdut.sense)={vdd} v(xdut.dly)=0 v(xdut.dlyb)={vdd} v(xdut.reset)=0 v(xspad.control)=0
 
 .control
 set num_threads=1
-let stop_time = 10n + 2.4u
-tran 10p 2.41u 0 100p
 
+* FIRST PASS
+* The slow ramp of DLY runs at the coarse step. The first pass only places the reset span.
+tran 10p 2.41u 0 $&coarse
 let trigger = v(trigger_at)[0]
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let stop = trigger + v(window_at)[0]
 let window = 5000
 
-* RESET RISING
 * Each edge is taken on a copy of its signal held past the level before the edge's start, because
 * meas when ... from= can return a crossing before its from time.
 let rise = stop
 let rising = v(xdut.reset) * (time ge trigger) - 10 * (time lt trigger)
 meas tran rise when rising=$&half rise=1
 
-* A FALLING TO A TENTH OF ITS SWING
-meas tran rest find v(va) at=$&trigger
-let top = rest
-meas tran top max v(va) from=$&trigger to=$&rise
-let level = rest + 0.1 * (top - rest)
-let after = rise + 5n
-let low = after
-let falling = v(va) * (time ge rise) + 10 * (time lt rise)
-meas tran low when falling=$&level fall=1
-
+* SECOND PASS
+* The second pass takes the first pass's steps up to the start of its reset span, so its rise of RESET moves only
+* with the finer steps after that, by 3.2 ns at sky130 slow_cold. The span starts 5 ns ahead of the first pass's
+* rise and ends 10 ns after it, and the run 12 ns after it. Vectors belong to their pass, so the span is carried over in variables.
 let recharge_ps = window
-if (rise lt stop) and (low lt after)
-  let recharge_ps = (low - rise) * 1e12
-end
 let dead_ns = (rise - trigger) * 1e9
-print recharge_ps dead_ns
+let fired = 0
+if rise lt stop
+  let reset_from = rise - 5n
+  let reset_to = reset_from + 15n
+  let end = rise + 12n
+  set reset_from = "$&reset_from"
+  set reset_to = "$&reset_to"
+  set end = "$&end"
+  alterparam reset_from = $reset_from
+  reset
+  tran 10p $end 0 $&coarse
+
+  let trigger = v(trigger_at)[0]
+  let supply = v(vdd)[0]
+  let half = 0.5 * supply
+  let window = 5000
+  let end = $end
+  let rise = end
+  let rising = v(xdut.reset) * (time ge trigger) - 10 * (time lt trigger)
+  meas tran rise when rising=$&half rise=1
+
+  * A FALLING TO A TENTH OF ITS SWING
+  meas tran rest find v(va) at=$&trigger
+  let top = rest
+  meas tran top max v(va) from=$&trigger to=$&rise
+  let level = rest + 0.1 * (top - rest)
+  let low = end
+  let falling = v(va) * (time ge rise) + 10 * (time lt rise)
+  meas tran low when falling=$&level fall=1
+
+  * A rise or a recharge outside the reset span was not taken at the fine step, so it gives no figure.
+  let fired = rise lt end
+  let paced = (rise gt $reset_from + 1n) and (low lt $reset_to)
+  let recharge_ps = window
+  if paced and (low lt end)
+    let recharge_ps = (low - rise) * 1e12
+  end
+  let dead_ns = (rise - trigger) * 1e9
+  print paced
+end
+print recharge_ps dead_ns fired
 .endc
 .end

@@ -4,17 +4,24 @@ Design review
 Vanq draws an active quenching and recharge pixel for a SPAD from its own
 Tcl library of Magic primitives, on sky130 and on SG13G2, as set out in
 Vanq architecture. The plan was reviewed before any of the pixel was drawn,
-and a trial schematic on sky130 at tt then tested its assumptions. Every
-fault found is listed here with its fix in the design and the run that
-covers it.
+and a trial schematic on sky130 at tt then tested its assumptions. The
+circuit as built was examined again before its layout. Every fault found is
+listed here with its fix in the design and the run that covers it.
 
-None of the pixel is built yet. What is built is the layout library
-(vanq::kit, vanq::rule, vanq::device, vanq::pair, vanq::ring, vanq::wire
-and vanq::via), the kit tables of sky130 and SG13G2, and three showcase
-cells per kit (prim_pair_n, prim_pair_p and prim_device_min), which pass
-DRC, LVS and extraction. A covering run that is not built yet is held by
-the pending row named beside it. Where a row is named for sky130 only, the
-``aqr_sg13g2`` row of the same name holds the SG13G2 case.
+The pixel schematic is built on both kits, with the SPAD model and its
+tests, the hand sizing and the benches quench, recharge, deadtime, deadmc,
+energy, leak and modes, which signoff runs on the schematic at every
+corner. The pixel layout is not drawn yet, so the binding and own rows are
+held by their pending rows until the layout exists, and the faults, the
+views, the jitter bench and the datasheets are not built. The layout library (vanq::kit,
+vanq::rule, vanq::device, vanq::pair, vanq::ring, vanq::starved,
+vanq::moscap, vanq::rail, vanq::wire and vanq::via) and the kit tables of
+sky130 and SG13G2 are built, with seven showcase cells per kit
+(prim_pair_n, prim_pair_p, prim_device_min, prim_starved, prim_moscap_n,
+prim_moscap_p and prim_rail) that pass DRC, LVS and extraction. A covering
+run that is not built yet is held by the pending row named beside it. Where
+a row is named for sky130 only, the ``aqr_sg13g2`` row of the same name
+holds the SG13G2 case.
 
 Plan review
 -----------
@@ -37,11 +44,12 @@ Plan review
        I_HOLD_MIN). Each bench drives VHOLD from a diode-connected PMOS
        replica of M5 fed by an ideal current. dead_time_min is taken at
        VHOLD = VSS and dead_time_max at I_HOLD_MIN.
-     - The deadtime bench at all five corners and the sweep of dead time
-       against bias current per corner. Not built, held in
-       ``aqr_sky130:spec:dead_time_min*``,
-       ``aqr_sky130:spec:dead_time_max*`` and
-       ``vanq:bench:deadtime_sweep``.
+     - The deadtime bench at all five corners, met on the schematic and
+       held for the layout by ``aqr_sky130:spec:dead_time_min`` and
+       ``aqr_sky130:spec:dead_time_max``. The sweep of dead time against
+       bias current per corner runs on the schematic outside CI (make
+       sweep), in Sizing of the AQR pixel, Characterisation sweep. Its run
+       on the extracted netlist waits in ``vanq:bench:deadtime_sweep``.
    * - 2
      - A dark count while RSTN is low latches through M4. A photon during
        the reset pulse on SG13G2 leaves A near 0.5 V with M3 and M4
@@ -52,8 +60,9 @@ Plan review
        stays below the Inv1 trip at slow_cold. Masking a hot pixel is left
        for a later release.
      - The modes bench at every corner, with the own rows no_stuck and
-       late_quench. Not built, held in ``vanq:bench:modes``,
-       ``aqr_sky130:spec:no_stuck*`` and ``aqr_sky130:spec:late_quench*``.
+       late_quench, met on the schematic and held for the layout by
+       ``aqr_sky130:spec:no_stuck`` and ``aqr_sky130:spec:late_quench``.
+       The sizing tests hold the M4 condition at slow_cold on both kits.
        The longest RSTN width waits for ``vanq:view:datasheet_sky130``
        and ``vanq:view:datasheet_sg13g2``.
    * - 3
@@ -62,12 +71,14 @@ Plan review
        static current fails several times over.
      - moderate
      - The SPAD model keeps the kit junction for its capacitance only. The
-       junction meets A through 1 nF and its inner node returns through
-       1 Mohm. Case 3 of the second review below changes that return.
-     - The model test (A at rest within 5 mV of VSS, DC current into A
-       under 1 nA at every corner) and the leak bench. Not built, held in
-       ``vanq:model:spad_sky130``, ``vanq:model:spad_sg13g2`` and
-       ``vanq:stretch:sg13g2:static_current``.
+       junction meets A through 1 nF (100 pF since L16) and its inner node
+       returns through 1 Mohm. Case 3 of the second review below changes
+       that return.
+     - The model tests on both kits (A at rest within 5 mV of VSS, DC
+       current into A under 1 nA at every corner) and the leak bench. The
+       leak bench meets static_current on SG13G2. On sky130 it reads
+       302 nA at fast_hot from the off currents of the devices at rest,
+       held in ``vanq:stretch:sky130:static_current``.
    * - 4
      - .noise at DLY while an ideal source holds DLY gives zero, so
        jitter_ns reads near 0.
@@ -87,10 +98,11 @@ Plan review
        10 % of VDD, OUT and RESET low over the nanosecond before the
        trigger) and prints the window length if it is not. The patch
        comments say where the cut gate settles.
-     - The fault m3_gate_open against quench_time on both kits. Not built,
-       held in ``vanq:fault:sky130:m3_gate_open``,
-       ``vanq:fault:sg13g2:m3_gate_open`` and
-       ``aqr_sky130:spec:quench_time*``.
+     - The rest check is in the quench bench. The fault m3_gate_open
+       against quench_time on both kits is not built, held in
+       ``vanq:fault:sky130:m3_gate_open`` and
+       ``vanq:fault:sg13g2:m3_gate_open``, and quench_time is held for the
+       layout by ``aqr_sky130:spec:quench_time``.
    * - 6
      - With one n-well spacing in the SG13G2 table, a patch that moves two
        VDD wells to 1.2 um is still legal, because wells on the same net
@@ -112,13 +124,14 @@ Plan review
      - moderate
      - M4 is at least ten times the narrowest contacted device of its kit
        (4.2 um on sky130, 3.0 um on SG13G2).
-     - Built in part. The kit tables hold device.contacted_width (0.42 um
+     - Built in part. M4 is 6.0 um on both kits, which the sizing tests
+       hold. The kit tables hold device.contacted_width (0.42 um
        on sky130, 0.30 um on SG13G2). prim_device_min draws a device of
        exactly that width at the kit's minimum length (0.42/0.15 and
        0.30/0.13), clean in DRC, LVS and extraction on both kits, so the
-       faulted device can be built. The faulted M4 and its fault against
-       recharge_time are held in ``vanq:fault:sky130:m4_tenth`` and
-       ``vanq:fault:sg13g2:m4_tenth``.
+       faulted device can be built. The faulted M4 (one finger of 0.6 um,
+       see L11) and its fault against recharge_time are held in
+       ``vanq:fault:sky130:m4_tenth`` and ``vanq:fault:sg13g2:m4_tenth``.
    * - 8
      - The crowbar current of Inv3 on the slow DLY ramp was budgeted at
        tt. It is 2.4 to 2.5 times higher per nanosecond at the fast
@@ -129,9 +142,11 @@ Plan review
        for 300 ns (an Inv3 NMOS of W/L about 0.3 or less on sky130, or a
        current-limited Inv3). dead_time_min at slow_cold is rechecked
        after the change.
-     - The energy bench at all corners. Not built, held in
-       ``aqr_sky130:spec:energy_per_event*``, which covers
-       energy_per_event_long too, and ``aqr_sky130:spec:dead_time_min*``.
+     - The energy bench at all corners, met on the schematic and held for
+       the layout by ``aqr_sky130:spec:energy_per_event`` and
+       ``aqr_sky130:spec:energy_per_event_long``. The sizing tests hold the
+       crowbar at most 0.6 pJ at tt on both kits, and dead_time_min is
+       held by ``aqr_sky130:spec:dead_time_min``.
    * - 9
      - Own rows in the pending list (work not built yet and blocks of the
        next release) would fail the lock check if the locked list did not
@@ -167,10 +182,11 @@ T7 are graded on the same scale as the plan review.
      - Every bench starts with an RSTN pulse after power-up and has
        nodesets at rest. The latch control is a smooth (tanh) function of
        trigger and current.
-     - The rest check before each trigger, and the signoff note on an
-       operating point found only by transient fallback, which counts as
-       a defect. Not built, held in ``vanq:model:spad_sky130``,
-       ``vanq:model:spad_sg13g2`` and the spec rows of both kits.
+     - The benches and the model are built this way. The rest check
+       before the trigger runs in the quench bench only (see L11).
+       signoff notes an operating point found only by transient fallback,
+       which counts as a defect. The spec rows of both kits are met on the
+       schematic and held for the layout by their pending rows.
    * - T2
      - The quench time was 102 ps by current and 160 ps by voltage, 36 %
        of the larger, because the latch opens at 100 uA while M3 still
@@ -178,32 +194,35 @@ T7 are graded on the same scale as the plan review.
      - moderate
      - quench_agreement is held at 50 % of the larger value instead of
        25 %.
-     - The own row quench_agreement and the hand cross-check of one event.
-       Not built, held in ``aqr_sky130:spec:quench_agreement*`` and
-       ``vanq:proof:quench_agreement``.
+     - The own row quench_agreement at every corner, met on the schematic
+       and held for the layout by ``aqr_sky130:spec:quench_agreement``,
+       and the hand working of one event in Sizing of the AQR pixel,
+       Schematic benches.
    * - T3
      - Recharge grew from 224 ps at 19 ns of dead time to 559 ps at
        184 ns, because RESET rises as slowly as DLYB falls.
      - serious
      - The recharge bench runs at I_HOLD_MIN, and the DLY transition is
        made regenerative.
-     - recharge_time at every corner and the fault m4_tenth. Not built,
-       held in ``aqr_sky130:spec:recharge_time*`` and
-       ``vanq:fault:sky130:m4_tenth``.
+     - recharge_time at every corner, met on the schematic and held for
+       the layout by ``aqr_sky130:spec:recharge_time``. The fault
+       m4_tenth is not built, held in ``vanq:fault:sky130:m4_tenth``.
    * - T4
      - Energy per event was 5.1 pJ at 184 ns of dead time, nearly all of
        it crowbar current in Inv3 and Nand1.
      - serious
      - The same regenerative DLY transition, with the crowbar budgeted at
        the worst corner as in finding 8.
-     - Not built, held in ``aqr_sky130:spec:energy_per_event*``.
+     - The energy bench, met on the schematic and held for the layout by
+       ``aqr_sky130:spec:energy_per_event`` and
+       ``aqr_sky130:spec:energy_per_event_long``.
    * - T5
      - The VHOLD replica drew its bias from VDD, so the bias current was
        counted as pixel energy.
      - moderate
      - The replica has its own supply source in every bench.
-     - The energy bench. Not built, held in
-       ``aqr_sky130:spec:energy_per_event*``.
+     - The energy bench, held for the layout by
+       ``aqr_sky130:spec:energy_per_event``.
    * - T6
      - With the PMOS of Inv1 at 1/0.15 and M3 at 2/0.15 the loop did not
        snap. The avalanche stopped passively at 120 ps, A hung at 0.65 V
@@ -211,8 +230,8 @@ T7 are graded on the same scale as the plan review.
        definition passed.
      - serious
      - A quench counts only if A reaches 90 % of VDD within the window.
-     - quench_time at every corner. Not built, held in
-       ``aqr_sky130:spec:quench_time*``.
+     - quench_time at every corner, met on the schematic and held for the
+       layout by ``aqr_sky130:spec:quench_time``.
    * - T7
      - With the PMOS of Inv1 at 0.42/0.5, M3 at 4/0.15 and a regenerative
        DLY, energy fell to 1.8 pJ at 19 ns and 2.4 pJ at 205 ns, but
@@ -221,17 +240,17 @@ T7 are graded on the same scale as the plan review.
      - serious
      - The sizing trades the Inv1 trip against the fight of M3 and M4.
        recharge_time at slow_cold is the row to watch.
-     - recharge_time at slow_cold and the hand sizing. Not built, held in
-       ``aqr_sky130:spec:recharge_time*``, ``vanq:sizing:sky130`` and
-       ``vanq:sizing:sg13g2``.
+     - recharge_time at slow_cold, met on the schematic and held for the
+       layout by ``aqr_sky130:spec:recharge_time``, and the hand sizing in
+       Sizing of the AQR pixel.
 
 Second review of the plan
 -------------------------
 
-A second reading of the plan found four more cases. All four concern parts
-that are not built yet, so none was simulated and each is still open. The
-rule that the part must follow when it is built is given with each case,
-and the reason of the named pending row carries it.
+A second reading of the plan found four more cases, before the parts they
+concern were built, so none was simulated then. The rule that each part
+must follow is given with its case, and the last sentences of each case
+say where it stands now.
 
 1. The modes bench can miss the reset pulse it is meant to test. RESET is
    high for well under 1 ns at the end of a dead time that moves by about
@@ -240,8 +259,12 @@ and the reason of the named pending row carries it.
    starts and stuck reads 0. Each trigger must be timed from the RESET
    edges measured in the same run and stepped through recharge and both
    RESET edges in 20 ps steps, at the shortest and the longest setting.
-   A case meant to avalanche that does not must fail. The row is
-   ``vanq:bench:modes``.
+   A case meant to avalanche that does not must fail. The modes bench is
+   built this way. It takes every 20 ps at tt and the shortest setting,
+   and elsewhere a 100 ps grid refined to 20 ps between neighbours that end
+   differently. no_stuck and late_quench are met on the schematic at every
+   corner. They are held for the layout by
+   ``aqr_sky130:spec:no_stuck`` and ``aqr_sky130:spec:late_quench``.
 
 2. The spread rows can pass at the wrong dead time. If M8 shrinks by 20 %,
    I_30 gives 24 ns, and a spread of 12.5 % reads 3.0 ns and passes.
@@ -249,8 +272,13 @@ and the reason of the named pending row carries it.
    prints the 200 ns window and 3 sigma of equal values is 0. Own rows
    must hold the extracted dead time at tt within 5 % of 30, 40 and
    300 ns at I_30, I_40 and I_300, and deadmc must fail if any sample
-   lacks an edge. The rows are ``aqr_sky130:spec:dead_time_spread*`` and
-   ``aqr_sg13g2:spec:dead_time_spread*`` for the mismatch bench, and
+   lacks an edge. deadmc now fails so, because its edge measures stay out
+   of may_fail and a sample without an edge voids its run. The figure
+   is the dead time less 30 ns, so the offset at tt counts against the row.
+   tests/settings.test holds the schematic's currents within 5 % at tt,
+   and L8 below tightens the own rows to 1 % on the extracted netlist. The
+   rows are ``aqr_sky130:spec:dead_time_spread`` and
+   ``aqr_sg13g2:spec:dead_time_spread`` for the mismatch bench, and
    ``vanq:bench:deadtime_sweep``.
 
 3. The SPAD model puts 1 Mohm from A to VSS in every event, because the
@@ -260,18 +288,21 @@ and the reason of the named pending row carries it.
    time constant of 57 ns on sky130 and 84 ns on SG13G2. The 1 Mohm
    resistor must return to an ideal unity-gain copy of V(A) instead of
    VSS, and a model test must step A to VDD and limit the current after
-   the edge. The rows are ``vanq:model:spad_sky130`` and
-   ``vanq:model:spad_sg13g2``.
+   the edge. The return goes to that copy now, and the model tests step A
+   to VDD at every corner on both kits. Eleven cases exceed the 10 nA
+   limit by the kit diode's own leakage, which flows through the coupling
+   capacitor, and are listed in tests/misses. They are held in
+   ``vanq:model:spad_sky130`` and ``vanq:model:spad_sg13g2``.
 
 4. OUT drives a column line, but no load is specified or simulated. With
    200 fF and about 50 uA of pull-up at slow_cold on sky130, OUT needs
    3.2 ns to reach VDD/2, and the line adds about 0.65 pJ per event that
    the energy rows never count. The port table and the datasheet must
    state a maximum load on OUT, and every bench must put that capacitance
-   on OUT, the energy and dead-time benches included. The rows are
-   ``aqr_sky130:spec:quench_time*`` and the other spec rows of both kits,
-   whose benches are not written yet, and ``vanq:view:datasheet_sky130``
-   and ``vanq:view:datasheet_sg13g2``.
+   on OUT, the energy and dead-time benches included. The largest load is
+   100 fF (Vanq architecture, Ports), and every bench puts 100 fF on OUT.
+   The datasheets that must state it are held in
+   ``vanq:view:datasheet_sky130`` and ``vanq:view:datasheet_sg13g2``.
 
 We checked the figures by hand and found them right. The resistor of case 3
 draws 1.8 V / 1 Mohm = 1.8 uA, which is 0.97 pJ over 300 ns at 1.8 V. Its
@@ -280,7 +311,7 @@ draws 1.8 V / 1 Mohm = 1.8 uA, which is 0.97 pJ over 300 ns at 1.8 V. Its
 193 ns. The OUT edge of case 4 is 200 fF x 0.81 V / 50 uA = 3.2 ns, where
 0.81 V is half of the 1.62 V supply at slow_cold, and the line draws
 200 fF x (1.8 V)\ :sup:`2` = 0.65 pJ from VDD per event. The 50 uA of
-pull-up is an assumed figure, because Inv2 is not sized yet.
+pull-up was an assumed figure, because Inv2 was not sized then.
 
 Library findings
 ----------------
@@ -300,3 +331,217 @@ Library findings
    npc.2 (0.27 um). The pitch now skips that gap. A library test holds the
    pitch at l 0.35, 0.355 and 0.36, and a probe of pairs at 2 to 12
    fingers passed DRC on both kits, outside CI.
+
+Review of the circuit as built
+------------------------------
+
+The schematics on both kits met every row at every corner when the circuit
+was examined again before its layout. By then it had gained a regenerative
+pull-up (M9, M10) on DLY, a keeper (M11) on node A and a low-threshold NMOS
+in Inv1 on sky130. The requirements, the plan, the schematics, the benches
+and the layout library were read, and cases were worked by ngspice runs on
+copies (wiring loads added to the schematic, the kit's KLayout LVS script on
+library-built cells, faulted schematics). The library and kit-table claims
+were checked by reading the code. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - L8
+     - The bias currents come from the schematic. With a modest wiring
+       load (A 5 fF, SENSE 6 fF, DLY, DLYB and RESET 3 fF each) the sky130
+       dead time at I_30 moves from 29.99 to 31.54 ns, and to 33.00 ns at
+       twice that load. deadmc prints the dead time less 30 ns and signoff
+       judges the mean plus three sigma, so 1.54 + 1.74 = 3.3 ns fails
+       dead_time_spread although the spread did not change. An own row at
+       5 % allows 1.5 ns of offset, more than the 1.22 ns that the binding
+       row leaves.
+     - serious
+     - The characterisation sweep runs on the extracted netlist and sets
+       the bias currents from it, and runs again whenever the layout
+       changes. Own rows (dead_time_30, dead_time_40 and dead_time_300)
+       hold the extracted dead time at tt within 1 % of 30, 40 and 300 ns.
+     - Not built, because the sweep needs the extracted netlist. Until
+       then the sweep runs on the schematic and tests/settings.test holds
+       its currents within 5 % at tt. The own rows are in neither
+       configuration yet. They wait in ``vanq:bench:deadtime_sweep``, whose
+       reason still gives 5 %. dead_time_spread is held for the layout by
+       ``aqr_sky130:spec:dead_time_spread``.
+   * - L9
+     - The library draws only n and p devices, and the sky130 kit table
+       has no layer for nfet_01v8_lvt, so Inv1's NMOS would extract as
+       nfet_01v8 and LVS would fail. A standard NMOS is no way out, since
+       it left the voltage-defined quench at 580 to 900 ps at slow_cold.
+       The LVT implant also needs 0.36 um to any other gate (lvtn.3a) and
+       0.415 um along the diffusion (lvtn.3b), so Inv1's NMOS cannot share
+       diffusion with its neighbours.
+     - serious
+     - A threshold option in the device primitives, the LVT layer and both
+       rules in the kit table (on SG13G2 the option maps to the same
+       sg13_lv_nmos), a test that builds one LVT device through DRC and
+       LVS, and Inv1's NMOS placed as an island of its own.
+     - Not built. The kit tables name the device (nmos_lvt) and the
+       schematics use it, but the kit tables have no LVT layer or lvtn
+       rules and vanq::device takes only n and p. No pending row names the
+       library part. The pixel's LVS on sky130 waits in
+       ``vanq:layout:sky130:aqr_pixel``.
+   * - L10
+     - The kit's KLayout LVS script reads a schematic of X-prefixed
+       subcircuit calls (the style of the SG13G2 schematics) as an empty
+       netlist and reports a mismatch, while an M-prefixed copy of the
+       same devices matches. It exits 0 in both cases, so a target that
+       trusts its exit code passes every mismatch.
+     - serious
+     - make generates an M-form copy of the schematic for the KLayout run,
+       marked as generated, and the hand-written schematic stays as
+       written. The target judges the deck's own match statement in its
+       log or database, not the exit code, and a test with a known
+       mismatch must fail the target.
+     - make lvs-klayout on SG13G2 and its tests. Not built, since the
+       Makefile has no such target yet, held in
+       ``vanq:lvs_klayout:sg13g2``.
+   * - L11
+     - M4 is 6.0 um in two fingers on sky130, so a tenth of it is two
+       fingers of 0.3 um, which the library refuses (difftap.2), and
+       signoff counts a fault that does not build as not caught. On SG13G2
+       the faulted pixel is already stuck at slow_cold when the trigger
+       comes (A at 0.89 V, RESET high), the recharge bench's window from
+       the trigger to RESET rising is empty, and signoff voids the run,
+       which again counts as not caught.
+     - serious
+     - The faulted M4 is one finger of a tenth of the total width
+       (0.6 um), which is legal and contacted on both kits. Every row
+       bench carries the rest check of the quench bench and prints the
+       window length when the pixel is not at rest, and no bench takes a
+       measure window from an edge that can coincide with the trigger.
+     - The fault m4_tenth on both kits, not built, held in
+       ``vanq:fault:sky130:m4_tenth`` and ``vanq:fault:sg13g2:m4_tenth``.
+       The rest check is in the quench bench only so far, and the recharge
+       bench still takes its window from the trigger to the rise of RESET.
+       No pending row names these bench changes.
+   * - L12
+     - On SG13G2 the PSP models carry gate current, so M3's opened gate
+       settles near 0.6 V, not at VSS, and M3 sources about 32 uA. A then
+       rests at 0.16 to 0.28 V and never reaches 90 % of VDD. The fault is
+       still caught, but by the rest check and the 90 % check only, while
+       the current-defined quench alone would pass at about 150 ps.
+     - moderate
+     - The patch comment says what happens on its own kit, and the quench
+       bench keeps both guards.
+     - The quench bench prints the window length as quench_ps unless the
+       pixel was at rest and A reached 90 % of VDD. The fault m3_gate_open on both kits is
+       not built, held in ``vanq:fault:sky130:m3_gate_open`` and
+       ``vanq:fault:sg13g2:m3_gate_open``.
+   * - L13
+     - The 3-sigma statistic of signoff holds the mean less three sigma
+       and the mean plus three sigma against the row. With only a maximum
+       of 3 ns, a mean offset of -1.5 ns lets a 3 sigma of 4.5 ns pass.
+     - moderate
+     - An own row dead_time_spread_low on the same figure, with a minimum
+       of -3 ns, 40 samples and the same statistic.
+     - Not built. The row is in neither configuration yet, and no pending
+       row holds it.
+   * - L14
+     - The CI budget gave each signoff run under 20 minutes on a machine
+       of 8 cores. On the 2-core CI machine that allows about 80 minutes a
+       kit.
+     - moderate
+     - The budget is taken on two cores. .ci/run is timed once under
+       taskset -c 0,1, or the CPU time of the whole make check is divided
+       by two, and the result stays under 50 minutes.
+     - The CI time of each change that adds simulation. make signoff
+       prints the time of each kit's run and .ci/run the time of make, but
+       no time on two cores is recorded in the repository yet.
+
+Probes of the schematic at the same time, run on copies with cases that the
+benches do not hold (other seeds, other SPADs, other corners, finer steps),
+found four more faults. The phase of a photon across the reset pulse,
+stepped by 10 ps at two corners per kit, gave no stuck state and no late
+quench above 300 ps in any run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - L15
+     - With the SPAD's series resistance at 2 kohm (the cited range runs
+       from a few hundred ohms to several kilohms, and the model takes
+       1 kohm), the sky130 pixel at slow_cold and Ve 0.9 V never fired.
+       The avalanche ended by itself at A of about 0.70 V (Ve less I_LATCH
+       times R_S) before the loop tripped, A fell back to 0.22 V, and no
+       OUT pulse or reset followed. It fired at 1.75 kohm. SG13G2 fired at
+       2 kohm and failed at 2.5 kohm.
+     - serious
+     - The loop must trip before A reaches Ve less I_LATCH R_S at
+       slow_cold, for R_S up to twice the model's value. On sky130 Inv1's
+       NMOS is 14 um instead of 10, and M9, M10, Inv2 and M7 put less gate
+       on SENSE; on SG13G2 Inv1's NMOS is 5 um instead of 3. The largest
+       R_S that fires at every corner is 2.25 kohm on sky130 and
+       2.625 kohm on SG13G2. The hand condition and the sweep are in
+       Sizing of the AQR pixel, section SPAD series resistance.
+     - Own rows quench_time_rs (quench.quench_ps, at most 300 ps) and
+       recharge_time_rs (recharge.recharge_ps, at most 600 ps) at
+       spad_series 500 and 2000 ohm, both values of Ve and every corner,
+       in both configurations. The signoff run holds the schematic to
+       them. Until the layout is drawn they are held by
+       ``aqr_sky130:spec:quench_time_rs``,
+       ``aqr_sky130:spec:recharge_time_rs``,
+       ``aqr_sg13g2:spec:quench_time_rs`` and
+       ``aqr_sg13g2:spec:recharge_time_rs``.
+   * - L16
+     - The recharge bench capped its step at 100 ps. Near the firing
+       threshold that step decided whether the avalanche became an event.
+       It reported a recharge of 304.9 ps for the sky130 case of L15,
+       which does not fire at 2 ps, and no event at 6 of 10 SG13G2 points
+       where a 2 ps run fires. At the nominal SPAD it read 347.6 ps against
+       376.7 ps with 2 ps around the trigger and the RESET edge (SG13G2,
+       slow_cold).
+     - serious
+     - Every bench paces its step over each edge that a figure or the
+       firing depends on. A paced PULSE source puts a breakpoint every
+       10 ps over a span, and the recharge bench and the long runs take a
+       first pass to place the span around the edge that they measure.
+       The SPAD model's coupling capacitor went from 1 nF to 100 pF,
+       because at steps under a picosecond it stopped paced runs with a
+       timestep too small.
+     - The step check make steps (sizing/steps.tcl) runs each bench at the
+       worst corner of its row on both kits, as committed and against a
+       2 ps reference, and holds the figure within 2 % with the same
+       firing. The table that it commits to Time steps of the benches is
+       held current by tests/steps.test.
+   * - L17
+     - The switch of the SPAD model conducted both ways. Triggered while A
+       was above Ve (the SPAD below breakdown, as during the dead time), it
+       passed -699 uA for the 30 ps trigger and pulled A from 1.625 V to
+       1.364 V at sky130 slow_cold, which a real SPAD cannot do.
+     - moderate
+     - The avalanche switch conducts only while the junction is above
+       breakdown. A tanh of the excess over breakdown gates it, fully on
+       from 40 mV.
+     - The model tests spad-dead-* on both kits, at every corner and both
+       values of Ve, trigger with A held at VDD and hold the branch
+       current under 1 uA, with cases just under the limit and just past it
+       in either direction. spad-peak-* triggers at rest and holds the peak
+       within 1 % of Ve / R_S.
+   * - L18
+     - A 20 um SPAD (2.8 times the junction area) quenches in 310 ps on
+       sky130 and 326 ps on SG13G2 at slow_cold and Ve 0.9 V. The
+       specification's SPAD is 12 um, so this is no miss, but it bounds
+       what the pixel serves.
+     - note
+     - The datasheet gives the largest SPAD diameter for which every row
+       holds, from a sweep of the model's diameter.
+     - Not built, held in ``vanq:view:datasheet_sky130`` and
+       ``vanq:view:datasheet_sg13g2``, whose reasons name the OUT load and
+       the SPAD diameter.

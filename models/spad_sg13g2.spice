@@ -11,7 +11,9 @@
 * The kit diode gives the capacitance only. Its inner node returns through 1 Mohm to a copy of V(anode),
 * so the diode's DC current never reaches the anode and the return draws nothing while the anode holds still.
 xjunction junction cathode dpantenna dev_a=113.1 dev_p=37.7
-ccouple junction anode 1n
+* The coupling is 100 pF, over 2500 times the junction. At 1 nF, steps of under a picosecond left the matrix
+* ill-conditioned, and paced runs stopped with a timestep too small.
+ccouple junction anode 100p
 rreturn junction copy 1meg
 ecopy copy 0 anode 0 1
 

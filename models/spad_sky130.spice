@@ -13,7 +13,9 @@
 * rs_int = 0 as in the kit's own ESD diodes: the junction's series resistance of far below an ohm leaves the
 * 1 Mohm node singular.
 xjunction junction cathode sky130_fd_pr__diode_pd2nw_05v5 area=113.1 perim=37.7 rs_int=0
-ccouple junction anode 1n
+* The coupling is 100 pF, over 2500 times the junction. At 1 nF, steps of under a picosecond left the matrix
+* ill-conditioned, and paced runs stopped with a timestep too small.
+ccouple junction anode 100p
 rreturn junction copy 1meg
 ecopy copy 0 anode 0 1
 

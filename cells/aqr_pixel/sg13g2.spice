@@ -21,7 +21,7 @@ XM10 DLY SENSE Z VDD sg13_lv_pmos w=4.0u l=0.13u ng=1
 
 * INV1, SENSE = NOT A
 XINV1_P SENSE VA VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XINV1_N SENSE VA VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2
+XINV1_N SENSE VA VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=2
 
 * INV2, OUT = NOT SENSE
 XINV2_P OUT SENSE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1

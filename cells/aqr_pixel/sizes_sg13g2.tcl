@@ -17,7 +17,7 @@ device m10 pmos 4.0 0.13
 
 # GATES
 device inv1_p pmos 0.30 0.13
-device inv1_n nmos_lvt 3.0 0.13 2
+device inv1_n nmos_lvt 5.0 0.13 2
 device inv2_p pmos 1.5 0.13
 device inv2_n nmos 0.75 0.13
 device inv3_p pmos 0.30 1.0

@@ -12,20 +12,20 @@ XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1
 * STARVED INVERTER
 XM5 Y VHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=3.0 nf=1 ad=1.193 as=1.193 pd=9.53 ps=9.53
 XM6 DLY SENSE Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
-XM7 DLY SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XM7 DLY SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 XM8 VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=3.0 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
 
 * REGENERATIVE PULL-UP ON DLY
-XM9 Z DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.06 as=1.06 pd=8.53 ps=8.53
-XM10 DLY SENSE Z VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.06 as=1.06 pd=8.53 ps=8.53
+XM9 Z DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
+XM10 DLY SENSE Z VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
 
 * INV1, SENSE = NOT A
 XINV1_P SENSE VA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
-XINV1_N SENSE VA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.15 nf=2 ad=1.4 as=2.65 pd=10.56 ps=21.06
+XINV1_N SENSE VA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.0 l=0.15 nf=2 ad=1.96 as=3.71 pd=14.56 ps=29.06
 
 * INV2, OUT = NOT SENSE
-XINV2_P OUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
-XINV2_N OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XINV2_P OUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XINV2_N OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1325 as=0.1325 pd=1.53 ps=1.53
 
 * INV3, DLYB = NOT DLY
 XINV3_P DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37

@@ -12,7 +12,7 @@ The SPAD is the subcircuit spad in models/spad_sky130.spice and models/spad_sg13
 | Series resistance R_S | 1 kohm | a small thin-junction diode has from a few hundred ohms to several kilohms (Avalanche photodiodes and quenching circuits for single-photon detection, section on passive quenching circuits) |
 | Latch current | 100 uA | Compact CMOS active quenching/recharge circuit for SPAD arrays, Section 4 |
 | Junction | kit diode of a 12 um circle, 113.1 um2 and 37.7 um | sky130_fd_pr__diode_pd2nw_05v5, dpantenna |
-| Coupling and return | 1 nF to the anode, 1 Mohm to a copy of V(anode) | |
+| Coupling and return | 100 pF to the anode, 1 Mohm to a copy of V(anode) | |
 | Trigger | parameter trigger, the 50 % point of a 10 ps edge held for 20 ps; period repeats it | |
 
 The latch control is smooth. A tanh of the trigger closes the switch, and a tanh of the branch current above 100 uA holds it only while the switch is already closed. The product gives the hysteresis, and an RC of 2 ps on the control keeps the edges clean. The operating point therefore starts open. The switch conducts only while the junction is above breakdown, since a tanh of the excess v(avalanche_top, anode) gates it, fully on from 40 mV and under 1e-4 at 0 V.
@@ -31,7 +31,9 @@ The peak current is 0.8991 mA at Ve = 0.9 V, which is Ve over R_S plus the 1 ohm
 
 Two figures differ from the plan. The SG13G2 junction is 38.3 fF at tt, not 54 fF, and the hand sum of the dparea card alone gives 37.4 fF. The SG13G2 diode leaks 40.8 nA at 27 C and 70.3 nA at 80 C at 11.2 V, not 65 nA and 113 nA, because 24 to 70 mV of the bias drops across the return. That leakage also sets the one miss of the model. When the anode steps to VDD, the leakage falls and the change flows into the anode through the coupling capacitor for times far below 1 ms, so 24 to 86 nA reach the anode where 10 nA is the limit. The sky130 diode of the combined models has a soft breakdown too, 31 nA at slow_hot and Ve = 1.0 V, which misses the same test there. The return goes to a copy of V(A), so this is the kit diode's own current, and a return to VSS would give 1.2 to 2 uA. Its effect in the pixel is a load of under 0.1 uA on node A while A is held at VDD. The eleven cases are listed in tests/misses.
 
-An anode driven by an ideal source rings on the 1 nF coupling under the trapezoidal rule. The step test uses Gear integration for that reason. Through 1 kohm of source resistance the ringing stays near 1 nA.
+An anode driven by an ideal source rang on the coupling capacitor under the trapezoidal rule when it was 1 nF. The step test uses Gear integration for that reason. Through 1 kohm of source resistance the ringing stayed near 1 nA.
+
+The coupling capacitor was 1 nF until the benches paced their steps over the edges (Time steps of the benches). With steps under a picosecond, its conductance left the matrix ill-conditioned, and paced runs stopped with a timestep too small: four sky130 recharge runs, one sky130 energy run, the sky130 deadtime run at fast_hot and Ve 1.0 V and the SG13G2 deadtime run at slow_cold and Ve 0.9 V. With 100 pF, over 2500 times the junction, the same decks ran through, and where the same case had gone through at 1 nF with another pace, the figures agreed within 0.1 %.
 
 ## Device figures
 
@@ -39,7 +41,7 @@ The device tables sizing/devices_sky130.tcl and sizing/devices_sg13g2.tcl are ge
 
 What the figures change:
 - The sky130 pfet_01v8 of M5 (4.5/3.0) has |Vth| = 1.00 V at tt and 1.08 V at slow_cold. With VHOLD at VSS M5 has only 0.54 V of overdrive at slow_cold, so M5 is drawn with W/L = 1.5 to keep dead_time_min well under 10 ns there.
-- The sky130 nfet_01v8 carries only 8 uA/um at Vgs = 0.8 V at slow_cold. With R_S of 1 kohm the avalanche alone lifts node A to Ve - 100 uA x R_S = 0.8 V before the latch opens, so a standard Inv1 pulled SENSE down too slowly for M3 to take over, and the voltage definition of quench reached 580 to 900 ps at slow_cold in the first schematic. Inv1's NMOS is therefore the low-threshold nfet_01v8_lvt (29 uA/um there), 10 um wide, with a weak PMOS (0.42/0.5): its trip is 0.53 V at tt and at slow_cold. The kit tables name it nmos_lvt, which is sg13_lv_nmos on SG13G2, whose trip is 0.47 V on a 1.2 V supply.
+- The sky130 nfet_01v8 carries only 8 uA/um at Vgs = 0.8 V at slow_cold. With R_S of 1 kohm the avalanche alone lifts node A to Ve - 100 uA x R_S = 0.8 V before the latch opens, so a standard Inv1 pulled SENSE down too slowly for M3 to take over, and the voltage definition of quench reached 580 to 900 ps at slow_cold in the first schematic. Inv1's NMOS is therefore the low-threshold nfet_01v8_lvt (29 uA/um there), 14 um wide, with a weak PMOS (0.42/0.5): its trip is 0.51 V at tt and 0.52 V at slow_cold. It was 10 um wide until the SPAD's series resistance was taken up to 2 kohm (SPAD series resistance, below). The kit tables name it nmos_lvt, which is sg13_lv_nmos on SG13G2, whose trip is 0.47 V on a 1.2 V supply.
 - The sky130 PMOS capacitor M8 falls from 68 fF at 0 V to 35 fF at VDD/2, because its |Vgs| drops below threshold as DLY rises. The refined model integrates over the measured curve. The SG13G2 capacitor stays between 66 and 77 fF.
 - The fitted sky130 mu Cox of M5 is 62 uA/V2 at tt. A first characterisation of a 1.5/3.0 M5 on the kit's binned models gave 61 uA/V2, 0.76 of u0 Cox = 79.9 uA/V2 of its bin (toxe 4.23 nm), which mobility degradation accounts for, with the binned vth0 of 1.034 V against 0.966 V from the fit.
 - The fitted SG13G2 mu Cox of M5 is 80 uA/V2, 0.27 of uo Cox from the card, so the card alone cannot rule out a factor of 2 there. For a first M5 of 1.0/2.0 the fit reproduced the simulated current within 1 % at |Vgs| = 0.62 V, PSP's own threshold there was 0.345 V against 0.324 V from the fit, and the measured inversion capacitance of 12.2 fF/um2 gave a hole mobility of 68 cm2/Vs. The difference from the card is the PSP mobility reduction.
@@ -51,11 +53,62 @@ What the figures change:
 - M3 is 3 um on sky130 and 2 um on SG13G2, so M4 wins the fight during recharge by a factor of three or more.
 - M1 (1.0/0.3 on sky130, 0.5/0.26 on SG13G2) and M2 are drawn small, because they only hold node A at rest and every femtofarad of their gate and drain slows the quench.
 - The diode M1 cannot hold node A at VSS: it sinks almost nothing below its threshold, while M3 leaks 0.55 nA at tt and 113 nA at fast_hot into A on sky130. Without more, A drifted to 0.2 to 0.44 V at rest, and at fast_hot the pixel fired on its own every 250 ns. A keeper M11 (NMOS, 0.42/1.0 on sky130 and 0.30/1.0 on SG13G2, gate on SENSE) from A to VSS holds A within 5 mV of VSS over 20 us at fast_hot. It takes about 3 % of the avalanche current while SENSE is still high, which adds 20 to 30 ps to the quench at slow_cold. A longer keeper (L = 4 um) put 13 fF more on SENSE and lengthened the dead time at VSS by 0.5 ns.
-- DLY rises slowly through M5 and M6. Once Inv3 starts to switch, a regenerative pull-up snaps DLY to VDD: M9, gated by DLYB, in series with M10, gated by SENSE, from VDD to DLY. M10 opens as soon as SENSE rises, so M7 discharges DLY without a fight. With M9 and M10 at 0.42 um the snap took several nanoseconds at I_HOLD_MIN and slow_cold, RESET crossed VDD/2 with M4 barely on, and recharge reached 610 to 760 ps on SG13G2. At 4 um each they snap DLY within a few hundred picoseconds.
+- DLY rises slowly through M5 and M6. Once Inv3 starts to switch, a regenerative pull-up snaps DLY to VDD: M9, gated by DLYB, in series with M10, gated by SENSE, from VDD to DLY. M10 opens as soon as SENSE rises, so M7 discharges DLY without a fight. With M9 and M10 at 0.42 um the snap took several nanoseconds at I_HOLD_MIN and slow_cold, RESET crossed VDD/2 with M4 barely on, and recharge reached 610 to 760 ps on SG13G2. On SG13G2 they are 4 um each. On sky130 they are 2 um, because M10's gate loads SENSE (SPAD series resistance, below); the slower snap lengthens recharge at slow_cold and Ve 0.9 V from 307 ps at 4 um to 367 ps, and 1 um gave 450 ps (recharge bench before the bias currents were set again).
 - Inv3 is long-channel (PMOS 0.42/1, NMOS 0.42/1 on sky130), which holds its crowbar during the slow ramp to 0.05 pJ on sky130 and 0.20 pJ on SG13G2 for a 300 ns event. A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
-- Inv2 drives the 100 fF on OUT with 2 um of PMOS on sky130 and 1.5 um on SG13G2, small enough not to load SENSE.
+- Inv2 drives the 100 fF on OUT with 1 um of PMOS and 0.5 um of NMOS on sky130 and 1.5 um of PMOS on SG13G2, small enough not to load SENSE. On sky130 it was 2 and 1 um until the series resistance was taken up to 2 kohm.
+- M7 discharges DLY once SENSE rises. It is 0.42/0.5 on sky130, halved in length from 0.42/1 to take gate area off SENSE.
 - M8 is a PMOS capacitor with its gate on DLY and its source, drain and well at VDD.
 - The VHOLD replica in the benches is 16 copies of M5, so its own mismatch adds a sixteenth of M5's variance.
+
+## SPAD series resistance
+
+The cited R_S of a small SPAD spans a few hundred ohms to several kilohms (Avalanche photodiodes and quenching circuits for single-photon detection, section on passive quenching circuits), and the model takes 1 kohm. The own rows quench_time_rs and recharge_time_rs hold quench_time and recharge_time at R_S of 0.5 and 2 kohm, both Ve and every corner.
+
+The avalanche current (Ve - V_A) / R_S charges node A, and the SPAD quenches by itself once that current falls to the latch current. Without the loop, A therefore stops at V_stop = Ve - I_LATCH R_S, 0.70 V at 2 kohm and Ve 0.9 V, and then falls back through the keeper M11 and the M1 and M2 sink. The loop fires only if Inv1 has brought SENSE low enough for M3 to conduct before A reaches V_stop. With the sizes chosen at 1 kohm (Inv1 NMOS 10 um), the sky130 pixel at slow_cold and Ve 0.9 V fired at 1.75 kohm and not at 2 kohm.
+
+Inv1's static trip is not the level that counts. While A rises, it lifts SENSE above VDD through the gate-drain overlap of Inv1, and just above its trip Inv1 sinks little more than its PMOS sources. A probe of the quench bench (sky130, slow_cold, Ve 0.9 V, VDD 1.62 V, run on 2026-12-23 with the sizes below) gave:
+
+| R_S | A passes the 0.52 V trip | Latch opens | A then | SENSE then | Lowest SENSE | Fires |
+|---|---|---|---|---|---|---|
+| 2.25 kohm | 10.119 ns | 10.243 ns | 0.675 V | 1.48 V | 0 V | yes |
+| 2.375 kohm | 10.126 ns | 10.242 ns | 0.662 V | 1.56 V | 1.10 V | no |
+
+SENSE peaked at 1.79 V and had fallen only to 1.48 V in the 124 ps between A passing the trip and the latch opening. The hand condition is therefore
+
+    V_eff < Ve - I_LATCH R_S,   so   R_S,max = (Ve - V_eff) / I_LATCH,
+
+with V_eff the level of A at which Inv1 brings SENSE below VDD - |Vth(M3)| before the keeper pulls A back. The probe puts V_eff near 0.67 V on sky130 at slow_cold, 0.15 V above the static trip, and R_S,max = (0.9 - 0.67) V / 100 uA = 2.3 kohm. With the static trip of 0.52 V the same condition gives 3.8 kohm, 1.7 times the sweep below; V_eff is read off the probe, not predicted by hand. On SG13G2 the sweep puts V_eff between 0.625 and 0.64 V at slow_cold (VDD 1.08 V), 0.18 V above its static trip of 0.45 V.
+
+V_eff falls with a wider Inv1 NMOS, which sinks more at a given A, and with less gate on SENSE, which both loads Inv1 and takes the lift. On sky130 Inv1's NMOS went from 10 to 14 um, M9 and M10 from 4 to 2 um, Inv2 from 2 and 1 um to 1 and 0.5 um, and M7 from 0.42/1 to 0.42/0.5. On SG13G2 Inv1's NMOS went from 3 to 5 um. The search ran the quench bench at sky130 slow_cold and Ve 0.9 V (2026-12-23, SPAD coupling then 1 nF):
+
+| sky130 change from the sizes at 1 kohm | Fires at | Fails at | Recharge at 1 kohm, slow_cold, Ve 0.9 |
+|---|---|---|---|
+| none | 1.75 kohm | 2 kohm | not run |
+| Inv1 NMOS 14 um | 2 kohm | 2.25 kohm | 306 ps |
+| Inv1 NMOS 14 um, Inv2 and M7 as above | 2 kohm | 2.25 kohm | 307 ps |
+| the same, M9 and M10 2 um (taken) | 2.25 kohm | 2.375 kohm | 367 ps |
+| the same, M9 and M10 1 um | 2.25 kohm | 2.3 kohm | 450 ps |
+| the 1 um set, M1 0.42/1, M2 0.42 um, M11 0.42/2 | 2.3 kohm | 2.375 kohm | not run |
+| that set with Inv1 NMOS 20 um | 2.375 kohm | 2.45 kohm | not run |
+
+The weaker sink and keeper gained at most 125 ohm and weaken the hold of A at rest, so they were not taken. A low-threshold M3 (pfet_01v8_lvt) was tried in an earlier search and reached 2.375 to 2.5 kohm, but it needs a device type that the library cannot draw, so it was not taken either.
+
+Above the firing limit the quench is the RC charge of node A to the latch point, t = R_S C_A ln(Ve / (I_LATCH R_S)) from A at VSS, so a wider Inv1, which adds to C_A, lengthens quench_time_rs at 2 kohm. At sky130 slow_cold (C_A 73.9 fF by hand) this gives 222 ps at Ve 0.9 V and 238 ps at Ve 1.0 V, against 243 and 263 ps in the bench (ratios 1.09 and 1.11); on SG13G2 (68.4 fF) 206 and 220 ps against 239 and 229 ps (1.16 and 1.04). The bench is longer because the sink and the keeper take part of the current until SENSE falls.
+
+The sweep of R_S ran the quench bench at every corner and both Ve, with `signoff sim signoff/aqr_KIT.toml quench --schematic --at ve=0.9,1.0 --at spad_series=...` on 2026-12-23 with the sizes and model as committed:
+
+| R_S, kohm | sky130 worst quench_ps | sky130 fails at | SG13G2 worst quench_ps | SG13G2 fails at |
+|---|---|---|---|---|
+| 2.0 | 263, slow_cold, Ve 1.0 | | 239.1, slow_cold, Ve 0.9 | |
+| 2.125 | 273.1, slow_cold, Ve 1.0 | | 241.2, slow_cold, Ve 0.9 | |
+| 2.25 | 281.2, slow_cold, Ve 1.0 | | 245.1, slow_cold, Ve 1.0 | |
+| 2.375 | no event | slow_cold, Ve 0.9 | 251.2, slow_cold, Ve 1.0 | |
+| 2.5 | no event | slow_cold, Ve 0.9 | 258.2, slow_cold, Ve 1.0 | |
+| 2.625 | no event | slow_cold, Ve 0.9 | 263.3, fast_cold, Ve 0.9 | |
+| 2.75 | no event | slow_cold, Ve 0.9 | no event | slow_cold, Ve 0.9 |
+| 3.0 | no event | slow_cold and slow_hot, Ve 0.9 | no event | slow_cold, Ve 0.9 |
+
+The largest R_S that fires at every corner and both Ve is 2.25 kohm on sky130 and 2.625 kohm on SG13G2, 12.5 % and 31 % above the 2 kohm of the rows. Before the change, and with the coupling at 1 nF, SG13G2 fired to 2.125 kohm and not at 2.25 kohm. The quench at 2.25 kohm on sky130, 281 ps, is still under the 300 ps of quench_time. Recharge hardly depends on R_S, since the avalanche is over when RESET rises: the worst recharge_time_rs is within 0.1 ps of the worst recharge_time on both kits (Schematic benches).
 
 ## Hand models
 
@@ -82,14 +135,14 @@ Sizes of sky130 (um), from cells/aqr_pixel/sizes_sky130.tcl, with sky130's VHOLD
 | m11 | nmos | 0.42 | 1.0 | 1 |
 | m5 | pmos | 4.5 | 3.0 | 1 |
 | m6 | pmos | 0.42 | 0.15 | 1 |
-| m7 | nmos | 0.42 | 1.0 | 1 |
+| m7 | nmos | 0.42 | 0.5 | 1 |
 | m8 | pmos | 3.0 | 3.0 | 1 |
-| m9 | pmos | 4.0 | 0.15 | 1 |
-| m10 | pmos | 4.0 | 0.15 | 1 |
+| m9 | pmos | 2.0 | 0.15 | 1 |
+| m10 | pmos | 2.0 | 0.15 | 1 |
 | inv1_p | pmos | 0.42 | 0.5 | 1 |
-| inv1_n | nmos_lvt | 10.0 | 0.15 | 2 |
-| inv2_p | pmos | 2.0 | 0.15 | 1 |
-| inv2_n | nmos | 1.0 | 0.15 | 1 |
+| inv1_n | nmos_lvt | 14.0 | 0.15 | 2 |
+| inv2_p | pmos | 1.0 | 0.15 | 1 |
+| inv2_n | nmos | 0.5 | 0.15 | 1 |
 | inv3_p | pmos | 0.42 | 1.0 | 1 |
 | inv3_n | nmos | 0.42 | 1.0 | 1 |
 | nand1_p | pmos | 1.0 | 0.15 | 1 |
@@ -105,61 +158,61 @@ Node A capacitance at tt (fF), from `tclsh sizing/report.tcl sky130`:
 | m3 | 1.5 |
 | m4 | 4.3 |
 | m11 | 0.3 |
-| inv1 | 18.4 |
-| total | 65.5 |
+| inv1 | 25.2 |
+| total | 72.2 |
 
 Bias currents into the replica at tt by the refined model, from `tclsh sizing/report.tcl sky130`:
 
 | Setting | Dead time, ns | I_HOLD, uA | VHOLD, V |
 |---|---|---|---|
-| I_30 | 30 | 27.084 | 0.605 |
-| I_40 | 40 | 20.295 | 0.633 |
-| I_300 | 300 | 2.698 | 0.775 |
-| I_HOLD_MIN | 600 | 1.348 | 0.816 |
+| I_30 | 30 | 26.723 | 0.606 |
+| I_40 | 40 | 20.025 | 0.634 |
+| I_300 | 300 | 2.662 | 0.776 |
+| I_HOLD_MIN | 600 | 1.331 | 0.817 |
 
 Hand figures at every corner, with the tt bias currents, from `tclsh sizing/report.tcl sky130`:
 
 | Corner | C_A, fF | Quench at Ve 0.9, ps | Quench at Ve 1.0, ps | Recharge, ps | Dead time at VSS, ns | Dead time at I_30, ns | Dead time at I_HOLD_MIN, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 65.5 | 86 | 84 | 56 | 1.78 | 30.0 | 600 |
-| slow_cold | 67.3 | 98 | 98 | 65 | 2.75 | 24.9 | 498 |
-| slow_hot | 68.3 | 94 | 94 | 79 | 2.54 | 26.6 | 531 |
-| fast_cold | 62.5 | 79 | 75 | 42 | 1.24 | 33.1 | 664 |
-| fast_hot | 63.3 | 76 | 74 | 50 | 1.34 | 34.0 | 680 |
+| tt | 72.2 | 91 | 90 | 59 | 1.76 | 30.0 | 600 |
+| slow_cold | 73.9 | 105 | 105 | 69 | 2.71 | 24.9 | 497 |
+| slow_hot | 75.0 | 101 | 101 | 84 | 2.50 | 26.6 | 530 |
+| fast_cold | 69.3 | 82 | 79 | 44 | 1.22 | 33.2 | 665 |
+| fast_hot | 70.1 | 78 | 77 | 52 | 1.31 | 34.0 | 680 |
 
 Dead time against VHOLD at tt, equation (3) as published and the refined model (strong inversion only), from `tclsh sizing/report.tcl sky130`:
 
 | VHOLD, V | Overdrive of M5, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 0.000 | 0.797 | 0.33 | 1.78 |
-| 0.102 | 0.695 | 0.38 | 2.32 |
-| 0.204 | 0.594 | 0.44 | 3.15 |
-| 0.306 | 0.492 | 0.54 | 4.56 |
-| 0.408 | 0.390 | 0.68 | 7.21 |
-| 0.510 | 0.288 | 0.91 | 13.17 |
-| 0.612 | 0.186 | 1.42 | 31.49 |
-| 0.714 | 0.084 | 3.15 | weak inversion |
-| 0.816 | -0.018 | off | weak inversion |
+| 0.000 | 0.797 | 0.33 | 1.76 |
+| 0.102 | 0.695 | 0.38 | 2.29 |
+| 0.204 | 0.593 | 0.44 | 3.11 |
+| 0.306 | 0.491 | 0.54 | 4.5 |
+| 0.408 | 0.389 | 0.68 | 7.13 |
+| 0.510 | 0.287 | 0.92 | 13.03 |
+| 0.612 | 0.185 | 1.42 | 31.27 |
+| 0.715 | 0.083 | 3.17 | weak inversion |
+| 0.817 | -0.019 | off | weak inversion |
 
 Dead time against the bias current at tt, from `tclsh sizing/report.tcl sky130`:
 
 | I_HOLD, uA | VHOLD, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 1.0 | 0.833 | below threshold | 808.95 |
-| 2.0 | 0.793 | 57.77 | 404.64 |
-| 5.0 | 0.737 | 4.38 | 161.97 |
-| 10.0 | 0.691 | 2.46 | 81.06 |
-| 20.0 | 0.634 | 1.61 | 40.59 |
-| 50.0 | 0.535 | 1.00 | 16.30 |
-| 100.0 | 0.430 | 0.72 | 8.20 |
+| 1.0 | 0.833 | below threshold | 798.26 |
+| 2.0 | 0.793 | 57.77 | 399.29 |
+| 5.0 | 0.737 | 4.38 | 159.83 |
+| 10.0 | 0.691 | 2.46 | 79.98 |
+| 20.0 | 0.634 | 1.61 | 40.05 |
+| 50.0 | 0.535 | 1.00 | 16.08 |
+| 100.0 | 0.430 | 0.72 | 8.09 |
 
 Conditions, from `tclsh sizing/report.tcl sky130`:
 
 | Condition | Value | Limit | Result |
 |---|---|---|---|
 | M4 width, um | 6.0 | at least 4.20 | met |
-| (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.197 | below the Inv1 trip, 0.525 | met |
-| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.045 | at most 0.6 | met |
+| (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.197 | below the Inv1 trip, 0.516 | met |
+| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.042 | at most 0.6 | met |
 
 <!-- end of sizing sky130 -->
 
@@ -183,7 +236,7 @@ Sizes of SG13G2 (um), from cells/aqr_pixel/sizes_sg13g2.tcl, with sg13g2's VHOLD
 | m9 | pmos | 4.0 | 0.13 | 1 |
 | m10 | pmos | 4.0 | 0.13 | 1 |
 | inv1_p | pmos | 0.30 | 0.13 | 1 |
-| inv1_n | nmos_lvt | 3.0 | 0.13 | 2 |
+| inv1_n | nmos_lvt | 5.0 | 0.13 | 2 |
 | inv2_p | pmos | 1.5 | 0.13 | 1 |
 | inv2_n | nmos | 0.75 | 0.13 | 1 |
 | inv3_p | pmos | 0.30 | 1.0 | 1 |
@@ -201,15 +254,15 @@ Node A capacitance at tt (fF), from `tclsh sizing/report.tcl sg13g2`:
 | m3 | 1.7 |
 | m4 | 6.0 |
 | m11 | 0.3 |
-| inv1 | 9.3 |
-| total | 63.4 |
+| inv1 | 15.1 |
+| total | 69.2 |
 
 Bias currents into the replica at tt by the refined model, from `tclsh sizing/report.tcl sg13g2`:
 
 | Setting | Dead time, ns | I_HOLD, uA | VHOLD, V |
 |---|---|---|---|
-| I_30 | 30 | 21.160 | 0.662 |
-| I_40 | 40 | 15.844 | 0.692 |
+| I_30 | 30 | 21.152 | 0.662 |
+| I_40 | 40 | 15.839 | 0.692 |
 | I_300 | 300 | 2.100 | 0.828 |
 | I_HOLD_MIN | 600 | 1.049 | 0.858 |
 
@@ -217,44 +270,44 @@ Hand figures at every corner, with the tt bias currents, from `tclsh sizing/repo
 
 | Corner | C_A, fF | Quench at Ve 0.9, ps | Quench at Ve 1.0, ps | Recharge, ps | Dead time at VSS, ns | Dead time at I_30, ns | Dead time at I_HOLD_MIN, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 63.4 | 89 | 89 | 50 | 1.83 | 30.0 | 600 |
-| slow_cold | 62.8 | 99 | 100 | 72 | 2.40 | 28.1 | 562 |
-| slow_hot | 63.4 | 99 | 101 | 76 | 2.77 | 26.5 | 529 |
-| fast_cold | 63.3 | 82 | 79 | 38 | 1.26 | 32.9 | 659 |
-| fast_hot | 63.8 | 80 | 78 | 42 | 1.53 | 31.7 | 634 |
+| tt | 69.2 | 92 | 92 | 50 | 1.82 | 30.0 | 600 |
+| slow_cold | 68.4 | 104 | 106 | 71 | 2.38 | 28.1 | 562 |
+| slow_hot | 68.9 | 104 | 106 | 75 | 2.75 | 26.5 | 529 |
+| fast_cold | 69.3 | 83 | 81 | 37 | 1.25 | 32.9 | 659 |
+| fast_hot | 69.8 | 81 | 81 | 42 | 1.52 | 31.7 | 634 |
 
 Dead time against VHOLD at tt, equation (3) as published and the refined model (strong inversion only), from `tclsh sizing/report.tcl sg13g2`:
 
 | VHOLD, V | Overdrive of M5, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 0.000 | 0.876 | 0.95 | 1.83 |
-| 0.107 | 0.769 | 1.08 | 2.31 |
-| 0.215 | 0.661 | 1.26 | 3.07 |
-| 0.322 | 0.554 | 1.51 | 4.33 |
-| 0.429 | 0.447 | 1.87 | 6.61 |
-| 0.537 | 0.339 | 2.46 | 11.37 |
-| 0.644 | 0.232 | 3.59 | 24.2 |
-| 0.751 | 0.125 | 6.68 | 83.47 |
+| 0.000 | 0.876 | 0.95 | 1.82 |
+| 0.107 | 0.769 | 1.08 | 2.3 |
+| 0.215 | 0.661 | 1.26 | 3.06 |
+| 0.322 | 0.554 | 1.51 | 4.32 |
+| 0.429 | 0.447 | 1.87 | 6.6 |
+| 0.537 | 0.339 | 2.46 | 11.36 |
+| 0.644 | 0.232 | 3.59 | 24.19 |
+| 0.751 | 0.125 | 6.68 | 83.46 |
 | 0.858 | 0.017 | 47.81 | weak inversion |
 
 Dead time against the bias current at tt, from `tclsh sizing/report.tcl sg13g2`:
 
 | I_HOLD, uA | VHOLD, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 1.0 | 0.861 | 54.17 | 629.46 |
-| 2.0 | 0.830 | 18.23 | 315.03 |
-| 5.0 | 0.781 | 8.77 | 126.23 |
-| 10.0 | 0.733 | 5.83 | 63.25 |
-| 20.0 | 0.668 | 4.02 | 31.73 |
-| 50.0 | 0.549 | 2.55 | 12.79 |
-| 100.0 | 0.419 | 1.83 | 6.47 |
+| 1.0 | 0.861 | 54.17 | 629.45 |
+| 2.0 | 0.830 | 18.23 | 315.02 |
+| 5.0 | 0.781 | 8.77 | 126.22 |
+| 10.0 | 0.733 | 5.83 | 63.24 |
+| 20.0 | 0.668 | 4.02 | 31.72 |
+| 50.0 | 0.549 | 2.55 | 12.78 |
+| 100.0 | 0.419 | 1.83 | 6.46 |
 
 Conditions, from `tclsh sizing/report.tcl sg13g2`:
 
 | Condition | Value | Limit | Result |
 |---|---|---|---|
 | M4 width, um | 6.0 | at least 3.00 | met |
-| (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.172 | below the Inv1 trip, 0.467 | met |
+| (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.172 | below the Inv1 trip, 0.451 | met |
 | Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.196 | at most 0.6 | met |
 
 <!-- end of sizing sg13g2 -->
@@ -267,29 +320,29 @@ Every run uses Gear integration with its largest time step at a 2500th of the wi
 
 <!-- compare sky130: made by tclsh sizing/compare.tcl sky130 --write -->
 
-Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.822 V, the replica's VHOLD at i_hold_min = 1.22 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
+Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.823 V, the replica's VHOLD at i_hold_min = 1.20 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
 
 | VHOLD, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|
-| 0.000 | 0.797 | 4.351 | 4.351 | 0.000 | 1.78 | 0.33 | 0.41 | 0.08 |
-| 0.137 | 0.661 | 4.866 | 4.866 | 0.000 | 2.56 | 0.40 | 0.53 | 0.08 |
-| 0.274 | 0.524 | 6.221 | 6.221 | 0.000 | 4.03 | 0.50 | 0.65 | 0.08 |
-| 0.411 | 0.387 | 9.487 | 9.487 | 0.000 | 7.32 | 0.68 | 0.77 | 0.07 |
-| 0.548 | 0.250 | 19.353 | 19.353 | 0.000 | 17.43 | 1.05 | 0.90 | 0.05 |
-| 0.685 | 0.113 | 71.304 | 71.304 | 0.000 | 85.13 | 2.33 | 1.19 | 0.03 |
-| 0.822 | -0.024 | 597.255 | 597.255 | 0.000 | off | off | off | off |
+| 0.000 | 0.797 | 4.096 | 4.096 | 0.000 | 1.76 | 0.33 | 0.43 | 0.08 |
+| 0.137 | 0.660 | 4.594 | 4.594 | 0.000 | 2.53 | 0.40 | 0.55 | 0.09 |
+| 0.274 | 0.523 | 5.910 | 5.910 | 0.000 | 3.98 | 0.50 | 0.67 | 0.09 |
+| 0.411 | 0.386 | 9.088 | 9.088 | 0.000 | 7.24 | 0.68 | 0.80 | 0.07 |
+| 0.548 | 0.249 | 18.808 | 18.808 | 0.000 | 17.29 | 1.06 | 0.92 | 0.06 |
+| 0.685 | 0.112 | 70.628 | 70.628 | 0.000 | 85.20 | 2.35 | 1.21 | 0.03 |
+| 0.823 | -0.025 | 601.018 | 601.018 | 0.000 | off | off | off | off |
 
 Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `tclsh sizing/compare.tcl sky130`:
 
 | I_HOLD, uA | VHOLD simulated, V | VHOLD by hand, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.833 | 0.833 | -0.036 | 726.266 | 726.266 | 0.000 | 808.95 | off | 1.11 | off |
-| 1.22 (i_hold_min) | 0.822 | 0.822 | -0.024 | 596.260 | 596.260 | 0.000 | 663.15 | off | 1.11 | off |
-| 2.00 | 0.793 | 0.793 | 0.004 | 366.576 | 366.576 | 0.000 | 404.64 | 57.77 | 1.10 | 0.16 |
-| 5.00 | 0.738 | 0.737 | 0.060 | 149.445 | 149.444 | 0.000 | 161.97 | 4.38 | 1.08 | 0.03 |
-| 10.00 | 0.691 | 0.691 | 0.107 | 76.679 | 76.679 | 0.000 | 81.06 | 2.46 | 1.06 | 0.03 |
-| 20.00 | 0.635 | 0.634 | 0.163 | 40.093 | 40.093 | 0.000 | 40.59 | 1.61 | 1.01 | 0.04 |
-| 50.00 | 0.536 | 0.535 | 0.261 | 17.786 | 17.786 | 0.000 | 16.30 | 1.00 | 0.92 | 0.06 |
+| 1.00 | 0.833 | 0.833 | -0.036 | 716.563 | 716.563 | 0.000 | 798.26 | off | 1.11 | off |
+| 1.20 (i_hold_min) | 0.823 | 0.823 | -0.025 | 597.546 | 597.546 | 0.000 | 665.28 | off | 1.11 | off |
+| 2.00 | 0.793 | 0.793 | 0.004 | 361.287 | 361.287 | 0.000 | 399.29 | 57.77 | 1.11 | 0.16 |
+| 5.00 | 0.738 | 0.737 | 0.060 | 146.821 | 146.821 | 0.000 | 159.83 | 4.38 | 1.09 | 0.03 |
+| 10.00 | 0.691 | 0.691 | 0.107 | 75.095 | 75.095 | 0.000 | 79.98 | 2.46 | 1.07 | 0.03 |
+| 20.00 | 0.635 | 0.634 | 0.163 | 39.084 | 39.084 | 0.000 | 40.05 | 1.61 | 1.02 | 0.04 |
+| 50.00 | 0.536 | 0.535 | 0.261 | 17.179 | 17.179 | 0.000 | 16.08 | 1.00 | 0.94 | 0.06 |
 
 <!-- end of compare sky130 -->
 
@@ -299,25 +352,25 @@ Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS
 
 | VHOLD, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|
-| 0.000 | 0.876 | 4.646 | 4.646 | 0.000 | 1.83 | 0.95 | 0.39 | 0.20 |
-| 0.143 | 0.733 | 5.168 | 5.168 | 0.000 | 2.53 | 1.14 | 0.49 | 0.22 |
-| 0.286 | 0.590 | 6.284 | 6.284 | 0.000 | 3.84 | 1.41 | 0.61 | 0.23 |
-| 0.429 | 0.446 | 9.252 | 9.252 | 0.000 | 6.61 | 1.87 | 0.71 | 0.20 |
-| 0.573 | 0.303 | 17.812 | 17.812 | 0.000 | 14.21 | 2.75 | 0.80 | 0.15 |
-| 0.716 | 0.160 | 55.741 | 55.741 | 0.000 | 50.65 | 5.20 | 0.91 | 0.09 |
-| 0.859 | 0.017 | 596.807 | 596.807 | 0.000 | 4454.00 | 48.86 | 7.46 | 0.08 |
+| 0.000 | 0.876 | 4.684 | 4.684 | 0.000 | 1.82 | 0.95 | 0.39 | 0.20 |
+| 0.143 | 0.733 | 5.206 | 5.206 | 0.000 | 2.51 | 1.14 | 0.48 | 0.22 |
+| 0.286 | 0.590 | 6.324 | 6.324 | 0.000 | 3.83 | 1.41 | 0.61 | 0.22 |
+| 0.429 | 0.446 | 9.293 | 9.293 | 0.000 | 6.60 | 1.87 | 0.71 | 0.20 |
+| 0.573 | 0.303 | 17.856 | 17.856 | 0.000 | 14.19 | 2.75 | 0.79 | 0.15 |
+| 0.716 | 0.160 | 55.775 | 55.775 | 0.000 | 50.64 | 5.20 | 0.91 | 0.09 |
+| 0.859 | 0.017 | 596.757 | 596.757 | 0.000 | 4453.99 | 48.86 | 7.46 | 0.08 |
 
 Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `tclsh sizing/compare.tcl sg13g2`:
 
 | I_HOLD, uA | VHOLD simulated, V | VHOLD by hand, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.861 | 0.861 | 0.015 | 620.878 | 620.878 | 0.000 | 629.46 | 54.17 | 1.01 | 0.09 |
-| 1.04 (i_hold_min) | 0.859 | 0.859 | 0.017 | 597.690 | 597.690 | 0.000 | 605.28 | 48.86 | 1.01 | 0.08 |
-| 2.00 | 0.831 | 0.830 | 0.045 | 316.607 | 316.607 | 0.000 | 315.03 | 18.23 | 1.00 | 0.06 |
-| 5.00 | 0.781 | 0.781 | 0.095 | 130.756 | 130.756 | 0.000 | 126.23 | 8.77 | 0.97 | 0.07 |
-| 10.00 | 0.733 | 0.733 | 0.143 | 67.665 | 67.665 | 0.000 | 63.25 | 5.83 | 0.93 | 0.09 |
-| 20.00 | 0.670 | 0.668 | 0.206 | 35.512 | 35.512 | 0.000 | 31.73 | 4.02 | 0.89 | 0.11 |
-| 50.00 | 0.551 | 0.549 | 0.325 | 15.706 | 15.706 | 0.000 | 12.79 | 2.55 | 0.81 | 0.16 |
+| 1.00 | 0.861 | 0.861 | 0.015 | 620.751 | 620.751 | 0.000 | 629.45 | 54.17 | 1.01 | 0.09 |
+| 1.04 (i_hold_min) | 0.859 | 0.859 | 0.017 | 597.481 | 597.481 | 0.000 | 605.27 | 48.86 | 1.01 | 0.08 |
+| 2.00 | 0.831 | 0.830 | 0.045 | 316.571 | 316.571 | 0.000 | 315.02 | 18.23 | 1.00 | 0.06 |
+| 5.00 | 0.781 | 0.781 | 0.095 | 130.782 | 130.782 | 0.000 | 126.22 | 8.77 | 0.97 | 0.07 |
+| 10.00 | 0.733 | 0.733 | 0.143 | 67.686 | 67.686 | 0.000 | 63.24 | 5.83 | 0.93 | 0.09 |
+| 20.00 | 0.670 | 0.668 | 0.206 | 35.550 | 35.550 | 0.000 | 31.72 | 4.02 | 0.89 | 0.11 |
+| 50.00 | 0.551 | 0.549 | 0.325 | 15.751 | 15.751 | 0.000 | 12.78 | 2.55 | 0.81 | 0.16 |
 
 <!-- end of compare sg13g2 -->
 
@@ -327,54 +380,58 @@ The benches quench, recharge and deadtime (benches/) run on the pixel schematic 
 
 | Setting | sky130, uA | SG13G2, uA |
 |---|---|---|
-| I_30 | 27.5 | 24.1 |
-| I_40 | 20.0 | 17.6 |
-| I_300 | 2.45 | 2.12 |
-| I_HOLD_MIN | 1.22 | 1.04 |
+| I_30 | 26.7 | 24.1 |
+| I_40 | 19.5 | 17.6 |
+| I_300 | 2.42 | 2.12 |
+| I_HOLD_MIN | 1.20 | 1.04 |
 
-The worst figure of each row over its runs, from `signoff run signoff/aqr_KIT.toml` on 2026-12-23 (schematic, before the layout exists):
+The worst figure of each row over its runs, from `signoff run signoff/aqr_KIT.toml --only spec` on 2026-12-23 (schematic, before the layout exists):
 
 | Row | Limit | sky130 | Margin | SG13G2 | Margin |
 |---|---|---|---|---|---|
-| quench_time | at most 300 ps | 168.2 ps, slow_cold, Ve 0.9 | 44 % | 184.4 ps, slow_cold, Ve 0.9 | 39 % |
-| recharge_time | at most 600 ps | 301.3 ps, slow_cold, Ve 1.0 | 50 % | 349.9 ps, slow_cold, Ve 1.0 | 42 % |
-| dead_time_min | at most 10 ns | 7.01 ns, slow_cold, Ve 0.9 | 30 % | 7.28 ns, slow_hot, Ve 1.0 | 27 % |
-| dead_time_max | at least 300 ns | 382.5 ns, fast_hot, Ve 1.0 | 28 % | 400.0 ns, fast_hot, Ve 0.9 | 33 % |
-| dead_time_spread | at most 3 ns | 1.78 ns, tt | 41 % | 1.38 ns, tt | 54 % |
-| energy_per_event | at most 5 pJ | 1.98 pJ, fast_hot, Ve 0.9 | 60 % | 0.73 pJ, fast_hot, Ve 0.9 | 85 % |
-| energy_per_event_long | at most 5 pJ | 2.01 pJ, fast_hot, Ve 0.9 | 60 % | 1.03 pJ, fast_cold, Ve 0.9 | 79 % |
-| quench_agreement | at most 50 % | 23.2 %, slow_cold, Ve 0.9 | 26.8 points | 17.4 %, slow_cold, Ve 0.9 | 32.6 points |
+| quench_time | at most 300 ps | 186.2 ps, slow_cold, Ve 0.9 | 38 % | 172.4 ps, slow_cold, Ve 0.9 | 43 % |
+| recharge_time | at most 600 ps | 367.6 ps, slow_cold, Ve 0.9 | 39 % | 382.3 ps, slow_cold, Ve 0.9 | 36 % |
+| dead_time_min | at most 10 ns | 6.58 ns, slow_cold, Ve 0.9 | 34 % | 7.34 ns, slow_hot, Ve 1.0 | 27 % |
+| dead_time_max | at least 300 ns | 444.6 ns, fast_hot, Ve 0.9 | 48 % | 401.8 ns, fast_hot, Ve 0.9 | 34 % |
+| dead_time_spread | at most 3 ns | 1.78 ns, tt | 41 % | 1.43 ns, tt | 52 % |
+| energy_per_event | at most 5 pJ | 1.88 pJ, fast_hot, Ve 0.9 | 62 % | 0.75 pJ, fast_hot, Ve 0.9 | 85 % |
+| energy_per_event_long | at most 5 pJ | 1.93 pJ, fast_hot, Ve 0.9 | 61 % | 1.04 pJ, fast_cold, Ve 1.0 | 79 % |
+| quench_agreement | at most 50 % | 4.8 %, slow_cold, Ve 0.9 | 45.2 points | 7.9 %, slow_cold, Ve 0.9 | 42.1 points |
 | no_stuck | at most 0 | 0 at every corner | | 0 at every corner | |
-| late_quench | at most 300 ps | 236.9 ps, slow_hot, Ve 0.9 | 21 % | 274.3 ps, slow_cold, Ve 0.9 | 9 % |
-| static_current (stretch) | at most 50 nA | 288 nA, fast_hot, unmet | | 42.6 nA, fast_hot | 15 % |
-| dead_time_5ns (stretch) | at most 5 ns | 7.01 ns, unmet | | 7.28 ns, unmet | |
-| dead_time_500ns (stretch) | at least 500 ns | 384 ns, unmet | | 400 ns, unmet | |
+| late_quench | at most 300 ps | 255.1 ps, slow_cold, Ve 0.9 | 15 % | 262.6 ps, slow_cold, Ve 0.9 | 12 % |
+| quench_time_rs | at most 300 ps | 263.0 ps, slow_cold, 2 kohm, Ve 1.0 | 12 % | 239.1 ps, slow_cold, 2 kohm, Ve 0.9 | 20 % |
+| recharge_time_rs | at most 600 ps | 367.7 ps, slow_cold, 0.5 kohm, Ve 0.9 | 39 % | 382.3 ps, slow_cold, 0.5 kohm, Ve 0.9 | 36 % |
+| static_current (stretch) | at most 50 nA | 301.6 nA, fast_hot, unmet | | 47.1 nA, fast_hot | 6 % |
+| dead_time_5ns (stretch) | at most 5 ns | 6.58 ns, unmet | | 7.34 ns, unmet | |
+| dead_time_500ns (stretch) | at least 500 ns | 444.6 ns, unmet | | 401.8 ns, unmet | |
+
+The sizes for a 2 kohm SPAD (SPAD series resistance, above) cost margin against the run before them: on sky130 the worst quench at 1 kohm went from 168 to 186 ps, and recharge at slow_cold and Ve 0.9 V from 307 to 367 ps in the paced recharge bench (M9 and M10 from 4 to 2 um). On SG13G2 the worst static current rose from 42.6 to 47.1 nA with the wider Inv1 NMOS, while the worst quench fell from 184 to 172 ps.
 
 The modes bench (benches/modes.tcl, a command that signoff runs once per corner and Ve) first runs one event at the shortest setting (VHOLD at VSS) and at the longest (I_HOLD_MIN) and measures RESET's edges and the end of recharge in that same run. It then fires a second trigger at instants from 100 ps before RESET rises to 100 ps after the later of the end of recharge and RESET's fall, because RESET stays high for 3 to 7 ns after recharge while M7 discharges DLY. At tt and the shortest setting the instants are 20 ps apart; elsewhere they are 100 ps apart and refined to 20 ps wherever two neighbouring instants end differently. One more case triggers while RSTN is low, and counts from RSTN's rise. Each case runs four dead times past its instant, and stuck is 1 if the pixel is not at rest then, or if a case meant to avalanche did not. It runs 96 to 156 cases in 85 to 205 s a run. The RSTN case sets late_quench at every corner; the cases during the reset pulse end 69 to 147 ps after RESET falls. On SG13G2 a long case sometimes stops with a timestep too small in the kit diode of the SPAD as RESET rises in the event after the case; the bench reruns it with that stretch paced, at most twice. The full 20 ps grid at every corner is left for the crossings run outside CI.
 
 Before the keeper M11 the same bench found two stuck states on sky130: at slow_cold and Ve = 1.0, triggers 100 to 220 ps after RESET rose left A near 0.45 V, and at fast_hot the pixel fired on its own about 250 ns after every recharge. Neither appears with the keeper.
 
-The benches use Gear integration ([spice] options of both configurations). The quench bench caps its step at 2 ps: at 10 ps the voltage definition at sky130 slow_cold came out 204 ps under Gear and 191 ps under the trapezoidal rule, against 196 ps for both at 2 ps. The recharge bench at 100 ps agrees with 5 ps within 0.2 % under Gear.
+The benches use Gear integration ([spice] options of both configurations). The quench bench caps its step at 2 ps: at 10 ps the voltage definition at sky130 slow_cold came out 204 ps under Gear and 191 ps under the trapezoidal rule, against 196 ps for both at 2 ps. The other benches hold their step at 10 ps over the edges that their figures or their firing depend on and let it grow elsewhere, and a check outside CI holds each at the worst corner of its row within 2 % of a 2 ps reference with the same firing (Time steps of the benches). The recharge bench capped its step at 100 ps before; near the firing threshold that step decided whether the avalanche became an event.
 
-The dead time at I_HOLD_MIN spans 383 to 670 ns on sky130 and 400 to 628 ns on SG13G2 over the corners, a spread of 0.64 to 1.13 of the tt value (593 and 597 ns), wider than the 25 % of the plan. The hand model shows the same spread (498 to 680 ns on sky130) and puts it on the Inv3 trip, which follows the supply, and on M8, which loses capacitance at the slow corners on sky130. The deadtime bench writes its OUT waveform to a raw file, and tools/dead_raw.tcl measures it again: the two agree within 0.0003 % in every run (raw_agree_pct in the report).
+The dead time at I_HOLD_MIN spans 445 to 667 ns on sky130 and 402 to 628 ns on SG13G2 over the corners (the run above), a spread of 0.74 to 1.11 and 0.67 to 1.05 of the tt value (599 and 598 ns), wider than the 25 % of the plan. The hand model shows the same spread (498 to 680 ns on sky130) and puts it on the Inv3 trip, which follows the supply, and on M8, which loses capacitance at the slow corners on sky130. The deadtime bench writes its OUT waveform to a raw file, and tools/dead_raw.tcl measures it again: the two agree within 0.0002 % in every run of the run above (raw_agree_pct in each run's post.log).
 
-The figure of deadmc is the dead time at I_30 less 30 ns, because signoff judges the mean plus and minus three sigma of the figure against the row. The offset at tt therefore counts against the 3 ns with the spread. Over 40 samples the mean is 30.04 ns and sigma 0.58 ns on sky130, and 30.08 ns and 0.44 ns on SG13G2. By hand, M5's sigma of Vth (5.86 mV um for the sky130 pfet over its 13.5 um2, 1.59 mV) times gm/I of 9.95 /V at I_30, with a sixteenth more for the replica, gives a sigma of 1.64 % or 0.49 ns, against 0.51 ns simulated before the keeper was added (ratio 1.04). On SG13G2 the same estimate gives 0.36 ns against 0.51 ns then (ratio 1.42), so devices other than M5 matter more there.
+The figure of deadmc is the dead time at I_30 less 30 ns, because signoff judges the mean plus and minus three sigma of the figure against the row. The offset at tt therefore counts against the 3 ns with the spread. Over 40 samples of the run above the mean is 30.01 ns and sigma 0.59 ns on sky130, and 30.13 ns and 0.44 ns on SG13G2. By hand, M5's sigma of Vth (5.86 mV um for the sky130 pfet over its 13.5 um2, 1.59 mV) times gm/I of 9.95 /V at I_30, with a sixteenth more for the replica, gives a sigma of 1.64 % or 0.49 ns, against 0.51 ns simulated before the keeper was added (ratio 1.04). On SG13G2 the same estimate gives 0.36 ns against 0.51 ns then (ratio 1.42), so devices other than M5 matter more there.
 
 The energy per event by hand at tt, I_30 and Ve = 0.9 V sums C_A VDD^2, the 100 fF on OUT and the Inv2 drains, the charge on DLY times VDD, the switched gates of RESET and SENSE, the crowbar of Inv3 and Nand1, and the current of M3 into M4 while SENSE recovers through the weak Inv1 PMOS: 1.46 pJ on sky130 and 0.55 pJ on SG13G2, against 1.49 and 0.50 pJ in the bench before the keeper (ratios 1.02 and 0.91). M3's share is the largest on sky130 (0.57 pJ by hand, 0.71 pJ in the bench). Without it the sum is 0.85 pJ, a ratio of 1.76. The static current at tt sums the off currents of the devices at rest, each simulated alone at its rest bias: 1.80 nA on sky130 and 1.04 nA on SG13G2, against 1.75 and 1.29 nA in the leak bench before the keeper (ratios 0.97 and 1.24); the bench now reads 1.79 and 1.51 nA.
 
-Quench by hand for one event, sky130 at tt and Ve = 0.9 V: node A (65.5 fF by hand) sits slightly below VSS after the reset pulse, and the avalanche current peaks at 0.875 mA in the bench. If the avalanche acted alone, R_S C_A = 66 ps would bring the current to a tenth of its peak after 66 ps x ln 10 = 151 ps, and the excess to a tenth of Ve after 66 ps x ln(0.875/0.09) = 149 ps. The bench gave 158 ps and 162 ps, longer by 5 % and 9 %, because the keeper M11 takes part of the current until SENSE falls. The two definitions differ by 2 % in the bench and by 1 % by hand.
+Quench by hand for one event, sky130 at tt and Ve = 0.9 V: node A (72.2 fF by hand) sits slightly below VSS after the reset pulse, and the avalanche current peaks at 0.876 mA in the bench. If the avalanche acted alone, R_S C_A = 72 ps would bring the current to a tenth of its peak after 72 ps x ln 10 = 166 ps, and the excess to a tenth of Ve after 72 ps x ln(0.876/0.09) = 164 ps. The bench gave 156.1 ps and 156.5 ps, shorter by 6 % and 5 %: the keeper M11 takes part of the current until SENSE falls, and M3 then lifts A faster than the avalanche alone. With Inv1's NMOS at 10 um the bench was longer than the same estimate made for it, by 5 % and 9 %. The two definitions differ by 0.3 % in the bench and by 1 % by hand.
 
-The hand sizing against the benches at tt and Ve = 0.9 V, from the same runs:
+The hand sizing against the benches at tt and Ve = 0.9 V, from the runs of the margin table:
 
 | Figure | sky130 hand | sky130 bench | SG13G2 hand | SG13G2 bench |
 |---|---|---|---|---|
-| quench_ps (current definition) | 86 | 158 | 89 | 160 |
-| recharge_ps | 56 | 150 | 50 | 155 |
-| dead time with VHOLD at VSS, ns | 1.78 | 4.35 | 1.83 | 4.65 |
-| I_30, uA | 27.1 | 27.5 | 21.2 | 24.1 |
-| I_HOLD_MIN, uA | 1.35 | 1.22 | 1.05 | 1.04 |
+| quench_ps (current definition) | 91 | 156 | 92 | 144 |
+| recharge_ps | 59 | 158 | 50 | 168 |
+| dead time with VHOLD at VSS, ns | 1.76 | 4.10 | 1.82 | 4.68 |
+| I_30, uA | 26.7 | 26.7 | 21.2 | 24.1 |
+| I_HOLD_MIN, uA | 1.33 | 1.20 | 1.05 | 1.04 |
 
-The bias currents agree within 12 %. The hand quench is about 45 % short, because it gives M3 its full current one Inv1 delay after the trip and leaves out the keeper. The hand recharge, short by a factor of three, takes RESET as a step at VDD/2 and M4 fully on from there. The hand dead time at VSS is short by more than two because its fixed delay is 0.08 ns, while a probe of the sky130 run at VSS gave 1.06 ns from DLY at the Inv3 trip to DLYB and 1.03 ns from RESET to the return of SENSE. These are misses of the hand models and are kept as they are.
+The bias currents agree within 12 %. The hand quench is 36 to 42 % short, because it gives M3 its full current one Inv1 delay after the trip and leaves out the keeper. The hand recharge, short by a factor of three, takes RESET as a step at VDD/2 and M4 fully on from there. The hand dead time at VSS is short by more than two because its fixed delay is 0.08 ns, while a probe of the sky130 run at VSS gave 1.06 ns from DLY at the Inv3 trip to DLYB and 1.03 ns from RESET to the return of SENSE. These are misses of the hand models and are kept as they are.
 
 ## Characterisation sweep
 
@@ -390,52 +447,52 @@ Dead time, ns:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 727.6 | 674.8 | 631.0 | 816.4 | 433.2 |
-| 1.5 | 487.3 | 454.8 | 424.6 | 546.2 | 339.0 |
-| 2.0 | 366.9 | 344.0 | 320.9 | 410.7 | 278.9 |
-| 3.0 | 246.3 | 232.8 | 216.7 | 275.0 | 206.5 |
-| 5.0 | 149.5 | 142.7 | 132.9 | 166.1 | 136.7 |
-| 10.0 | 76.7 | 74.3 | 69.5 | 84.3 | 75.0 |
-| 20.0 | 40.0 | 39.4 | 37.3 | 43.3 | 40.3 |
-| 30.0 | 27.7 | 27.6 | 26.2 | 29.6 | 28.0 |
-| 50.0 | 17.8 | 17.9 | 17.3 | 18.6 | 17.8 |
+| 1.0 | 718.2 | 642.9 | 626.0 | 799.6 | 500.0 |
+| 1.5 | 480.5 | 432.8 | 420.6 | 534.3 | 377.5 |
+| 2.0 | 361.5 | 327.2 | 317.5 | 401.5 | 303.7 |
+| 3.0 | 242.4 | 221.1 | 214.1 | 268.6 | 218.9 |
+| 5.0 | 146.9 | 135.5 | 131.0 | 162.1 | 141.1 |
+| 10.0 | 75.1 | 70.4 | 68.1 | 82.1 | 75.5 |
+| 20.0 | 39.1 | 37.3 | 36.3 | 42.0 | 39.8 |
+| 30.0 | 27.0 | 26.1 | 25.6 | 28.6 | 27.5 |
+| 50.0 | 17.2 | 17.0 | 16.8 | 17.8 | 17.3 |
 
 Recharge, ps:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 149 | 296 | 257 | 94 | 103 |
-| 1.5 | 156 | 299 | 253 | 93 | 107 |
-| 2.0 | 154 | 293 | 252 | 92 | 104 |
-| 3.0 | 152 | 294 | 242 | 93 | 105 |
-| 5.0 | 146 | 279 | 242 | 94 | 106 |
-| 10.0 | 152 | 260 | 243 | 93 | 105 |
-| 20.0 | 144 | 235 | 246 | 94 | 104 |
-| 30.0 | 145 | 221 | 234 | 93 | 105 |
-| 50.0 | 145 | 207 | 233 | 93 | 103 |
+| 1.0 | 161 | 361 | 271 | 108 | 115 |
+| 1.5 | 170 | 354 | 267 | 100 | 112 |
+| 2.0 | 170 | 346 | 264 | 100 | 110 |
+| 3.0 | 170 | 328 | 272 | 112 | 113 |
+| 5.0 | 157 | 307 | 272 | 102 | 109 |
+| 10.0 | 161 | 266 | 266 | 101 | 118 |
+| 20.0 | 163 | 239 | 253 | 103 | 109 |
+| 30.0 | 162 | 226 | 248 | 102 | 119 |
+| 50.0 | 149 | 210 | 249 | 98 | 115 |
 
 Energy per event, pJ:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 1.65 | 1.15 | 1.36 | 2.19 | 2.04 |
-| 1.5 | 1.72 | 1.22 | 1.38 | 2.08 | 2.01 |
-| 2.0 | 1.69 | 1.15 | 1.38 | 2.01 | 2.02 |
-| 3.0 | 1.62 | 1.23 | 1.30 | 1.97 | 2.01 |
-| 5.0 | 1.56 | 1.17 | 1.31 | 1.88 | 2.02 |
-| 10.0 | 1.62 | 1.23 | 1.32 | 1.87 | 1.98 |
-| 20.0 | 1.54 | 1.23 | 1.36 | 1.89 | 1.98 |
-| 30.0 | 1.53 | 1.23 | 1.29 | 1.86 | 1.96 |
-| 50.0 | 1.59 | 1.18 | 1.28 | 1.86 | 1.97 |
+| 1.0 | 1.62 | 1.20 | 1.32 | 2.10 | 1.92 |
+| 1.5 | 1.66 | 1.28 | 1.31 | 2.00 | 1.95 |
+| 2.0 | 1.65 | 1.23 | 1.31 | 1.97 | 1.91 |
+| 3.0 | 1.64 | 1.18 | 1.31 | 1.97 | 1.94 |
+| 5.0 | 1.59 | 1.24 | 1.32 | 1.84 | 1.94 |
+| 10.0 | 1.53 | 1.25 | 1.31 | 1.84 | 1.91 |
+| 20.0 | 1.55 | 1.28 | 1.28 | 1.79 | 1.88 |
+| 30.0 | 1.54 | 1.31 | 1.31 | 1.75 | 1.93 |
+| 50.0 | 1.56 | 1.23 | 1.31 | 1.76 | 1.87 |
 
 The settings at tt, written into benches/sky130/settings.spice:
 
 | Setting | uA |
 |---|---|
-| I_30 | 27.5 |
-| I_40 | 20 |
-| I_300 | 2.45 |
-| I_HOLD_MIN | 1.22 |
+| I_30 | 26.7 |
+| I_40 | 19.5 |
+| I_300 | 2.42 |
+| I_HOLD_MIN | 1.2 |
 
 <!-- end of sweep sky130 -->
 
@@ -449,43 +506,43 @@ Dead time, ns:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 621.3 | 652.3 | 566.2 | 627.5 | 413.3 |
-| 1.5 | 419.0 | 436.8 | 382.0 | 426.3 | 300.3 |
-| 2.0 | 316.9 | 329.5 | 289.3 | 323.8 | 237.2 |
-| 3.0 | 214.0 | 222.2 | 195.9 | 219.6 | 168.5 |
-| 5.0 | 130.9 | 136.2 | 120.5 | 134.8 | 108.4 |
-| 10.0 | 67.7 | 71.0 | 63.1 | 69.7 | 58.9 |
-| 20.0 | 35.5 | 37.8 | 33.8 | 36.4 | 32.0 |
-| 30.0 | 24.6 | 26.4 | 23.8 | 25.0 | 22.4 |
-| 50.0 | 15.7 | 17.2 | 15.7 | 15.7 | 14.5 |
+| 1.0 | 621.2 | 653.3 | 566.5 | 626.7 | 414.2 |
+| 1.5 | 418.9 | 437.5 | 382.2 | 425.8 | 301.0 |
+| 2.0 | 316.8 | 330.1 | 289.4 | 323.4 | 237.8 |
+| 3.0 | 214.0 | 222.7 | 196.1 | 219.4 | 168.9 |
+| 5.0 | 130.9 | 136.5 | 120.6 | 134.6 | 108.6 |
+| 10.0 | 67.7 | 71.2 | 63.2 | 69.7 | 59.1 |
+| 20.0 | 35.5 | 37.9 | 33.9 | 36.3 | 32.1 |
+| 30.0 | 24.6 | 26.5 | 23.9 | 25.0 | 22.5 |
+| 50.0 | 15.7 | 17.3 | 15.7 | 15.7 | 14.5 |
 
 Recharge, ps:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 152 | 336 | 286 | 90 | 98 |
-| 1.5 | 161 | 356 | 294 | 92 | 91 |
-| 2.0 | 157 | 356 | 284 | 90 | 94 |
-| 3.0 | 162 | 342 | 300 | 90 | 95 |
-| 5.0 | 155 | 334 | 298 | 87 | 90 |
-| 10.0 | 155 | 327 | 288 | 90 | 94 |
-| 20.0 | 151 | 306 | 270 | 86 | 89 |
-| 30.0 | 152 | 295 | 274 | 89 | 93 |
-| 50.0 | 150 | 259 | 258 | 90 | 91 |
+| 1.0 | 150 | 354 | 290 | 93 | 92 |
+| 1.5 | 155 | 355 | 309 | 91 | 95 |
+| 2.0 | 154 | 361 | 300 | 88 | 97 |
+| 3.0 | 156 | 355 | 292 | 89 | 96 |
+| 5.0 | 156 | 351 | 306 | 90 | 96 |
+| 10.0 | 155 | 338 | 291 | 89 | 98 |
+| 20.0 | 152 | 314 | 279 | 91 | 95 |
+| 30.0 | 150 | 291 | 268 | 88 | 95 |
+| 50.0 | 146 | 260 | 269 | 92 | 93 |
 
 Energy per event, pJ:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 0.85 | 0.47 | 0.54 | 1.36 | 1.07 |
-| 1.5 | 0.74 | 0.44 | 0.49 | 1.15 | 0.98 |
-| 2.0 | 0.68 | 0.42 | 0.46 | 1.04 | 0.94 |
-| 3.0 | 0.62 | 0.40 | 0.43 | 0.92 | 0.88 |
-| 5.0 | 0.57 | 0.38 | 0.41 | 0.81 | 0.82 |
-| 10.0 | 0.52 | 0.37 | 0.39 | 0.73 | 0.76 |
-| 20.0 | 0.49 | 0.37 | 0.38 | 0.68 | 0.73 |
-| 30.0 | 0.49 | 0.37 | 0.37 | 0.67 | 0.72 |
-| 50.0 | 0.48 | 0.36 | 0.37 | 0.65 | 0.70 |
+| 1.0 | 0.88 | 0.48 | 0.55 | 1.39 | 1.08 |
+| 1.5 | 0.76 | 0.44 | 0.51 | 1.18 | 1.00 |
+| 2.0 | 0.71 | 0.43 | 0.47 | 1.06 | 0.96 |
+| 3.0 | 0.65 | 0.41 | 0.44 | 0.95 | 0.90 |
+| 5.0 | 0.59 | 0.40 | 0.43 | 0.84 | 0.84 |
+| 10.0 | 0.54 | 0.39 | 0.40 | 0.76 | 0.79 |
+| 20.0 | 0.53 | 0.38 | 0.39 | 0.71 | 0.75 |
+| 30.0 | 0.51 | 0.37 | 0.38 | 0.70 | 0.74 |
+| 50.0 | 0.51 | 0.37 | 0.39 | 0.68 | 0.73 |
 
 The settings at tt, written into benches/sg13g2/settings.spice:
 
