@@ -4,7 +4,7 @@ CELLS := prim_pair_n prim_pair_p prim_device_min prim_starved prim_moscap_n prim
 TCLSH ?= tclsh
 LIBRARY := $(wildcard vanq/*.tcl)
 
-.PHONY: all layouts test check signoff characterise sizing compare sweep primitives clean
+.PHONY: all layouts test check signoff characterise sizing compare sweep primitives steps clean
 
 all: layouts
 
@@ -34,6 +34,9 @@ sweep:
 
 primitives:
 	$(TCLSH) sizing/primitives.tcl $(KIT) --write
+
+steps:
+	$(TCLSH) sizing/steps.tcl $(KIT) --write
 
 # The kits run one after the other, each whole.
 signoff: layouts

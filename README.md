@@ -16,7 +16,7 @@ The library will carry a compact active quenching and recharge (AQR) pixel for S
 | `make` | builds every layout, netlist and view of both kits from source, under build/KIT/ (`make KIT=sky130` or `make KIT=sg13g2` for one kit) |
 | `make check` | runs the tests, `signoff run` on signoff/aqr_sky130.toml and signoff/aqr_sg13g2.toml, and prints signoff/pending and tests/misses |
 
-`make test` runs the tests alone. Five targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, writes the tables and sets the bias currents in benches/KIT/settings.spice, and `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40, 300 and 600 ns at tt, or when doc/primitives.md no longer matches a fresh run.
+`make test` runs the tests alone. Six targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, writes the tables and sets the bias currents in benches/KIT/settings.spice, `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md, and `make steps` runs each bench at the worst corner of its row as committed and against a 2 ps reference and writes the table into doc/steps.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40, 300 and 600 ns at tt, when doc/primitives.md no longer matches a fresh run, or when doc/steps.md no longer matches the benches or holds a case that fails.
 
 
 ## Tools

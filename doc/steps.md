@@ -1,0 +1,112 @@
+# Time steps of the benches
+
+Every bench holds its time step fine over the edges that its figure or its firing depends on, and lets it grow over the slow parts of the run. In a deck the step over the paced spans is `.param pace` and the cap outside them is `.param coarse`. The command bench benches/modes.tcl sets `pace_step` and `plateau_step`, and a `maximum_step` for each setting. A time step must never change a verdict, so the step check runs each bench at the worst corner of its row on both kits, once as committed and once against a reference at 2 ps, and requires the same figure within 2 % and the same firing.
+
+## Reference
+
+The reference is a copy of the project in which only the bench's own file is changed:
+
+| File | Setting | Reference |
+|---|---|---|
+| benches/BENCH.sp | `.param pace` | 2p |
+| benches/BENCH.sp | `.param coarse` | a tenth of the committed value, not below 2p |
+| benches/modes.tcl | `set pace_step` | 2e-12 |
+| benches/modes.tcl | `set plateau_step` | a tenth of the committed value, not below 2e-12 |
+| benches/modes.tcl | `maximum_step` of each line of `set settings` | a tenth of the committed value, not below 2p |
+
+Each setting must appear exactly once (once on each settings line for `maximum_step`), or the check stops before any run and names the file. The quench deck already runs at pace=2p and coarse=2p, so its reference equals the committed deck, and its cases only show that the run repeats.
+
+Both copies lie under build/steps/RUN/committed and build/steps/RUN/reference, and each runs
+
+    signoff sim signoff/aqr_KIT.toml BENCH --schematic --corner CORNER [--at NAME=VALUE ...] --samples 0 -j 1
+
+`--samples 0` leaves out the mismatch row of deadmc, so deadmc runs once at tt without mismatch, like every other bench. The rows of deadmc and leak have no conditions, so both run at the ve of benches/KIT/settings.spice (0.9 V). Cases that share a bench, corner and conditions share their two runs. A row whose own conditions hold a sweep (spad_series of recharge_time_rs) adds lines for it, and a case reads the line with exactly its own conditions.
+
+## Verdict
+
+Each bench prints 0/1 firing figures beside its figures:
+
+| Bench | Firing figures |
+|---|---|
+| quench, recharge, deadmc, leak | fired |
+| deadtime | fired_min, fired_max |
+| energy | fired, fired_long |
+| modes | stuck |
+
+A case passes when:
+- both runs finish and print the run's line with the figure and every firing figure as one number,
+- the committed figure differs from the reference by at most 2 % of the reference's magnitude,
+- every firing figure is the same in both runs, and for leak it is 0 in both, because its trigger lies beyond the run,
+- every row that signoff sim judges is met in both runs or missed in both.
+
+signoff sim exits 1 when a row misses, and `--at` sets the conditions of every row of the bench, so a row can also miss because it is judged at conditions it does not name (quench_agreement at spad_series=2000, for example). An exit of 1 with a readable run line and a missed row is therefore not a failure by itself, and the rows' verdicts are compared instead. A row missed in both runs is named in the verdict. Any other exit fails the case, and a failed case stays in the table with its reasons.
+
+## Misses and limits
+
+- deadmc's figure dead_ns is the dead time less 30 ns, an offset near zero, so 2 % of it is under a picosecond. On SG13G2 it misses by 3.11 % while the widths differ by 0.5 ps. The case stays in and is listed in tests/misses; the width_ns cases hold the same runs to the width itself.
+- Pacing with breakpoints is fragile in the SPAD junction: with the coupling capacitor at 1 nF, paced runs stopped with a timestep too small, and at 100 pF a pace of 5 ps still stopped sky130 recharge runs that pass at 10 and 20 ps, and a deadtime cap of 2 ns stopped the SG13G2 run at tt. Every run of the committed settings and of the references goes through; a change of pace or cap can stop a run, which then fails its row rather than passing.
+- deadmc runs at tt without mismatch here; its 40 samples are not run against a reference.
+
+## Running
+
+`make steps` runs both kits (`make steps KIT=sky130` one) two runs at a time and writes the blocks below. `tclsh sizing/steps.tcl [KIT...] [-j JOBS] [--write]` runs JOBS at a time, and without `--write` it prints the tables and exits non-zero when a case fails. With `-j 6` both kits took 20 min on 2026-12-23, set by the SG13G2 modes references (19 min at slow_hot, against 2.5 min as committed), so the check stays outside CI. The checksum is taken from the committed copies, so a change to the project while the cases run leaves the new blocks stale, and the tool says so.
+
+tests/steps.test, run by make test, holds each block to a SHA-256 checksum of the inputs: benches/*.sp, benches/modes.tcl, benches/*/settings.spice, cells/aqr_pixel/*.spice, models/*.spice, signoff/aqr_*.toml and sizing/steps.tcl. It also judges every row again from its own cells and fails unless each one passes. A change to any input therefore needs a new `make steps`.
+
+## Results
+
+### sky130
+
+<!-- steps sky130: made by tclsh sizing/steps.tcl sky130 --write -->
+
+Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-23 in 20 min, generated by sizing/steps.tcl from runs of signoff sim on the schematic:
+
+| Kit | Bench | Corner | At | Figure | Committed | Reference | Difference, % | Firing, committed/reference | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130 | quench | slow_cold | ve=0.9 | quench_ps | 186.23 | 186.23 | 0.00 | fired 1/1 | pass |
+| sky130 | quench | slow_cold | ve=0.9 spad_series=2000 | quench_ps | 243.11 | 243.11 | 0.00 | fired 1/1 | pass, with row quench_agreement missed in both runs |
+| sky130 | quench | slow_cold | ve=1.0 spad_series=2000 | quench_ps | 263 | 263 | 0.00 | fired 1/1 | pass |
+| sky130 | recharge | slow_cold | ve=0.9 | recharge_ps | 367.6 | 367.6 | 0.00 | fired 1/1 | pass |
+| sky130 | recharge | slow_cold | ve=1.0 | recharge_ps | 367.6 | 367.5 | 0.03 | fired 1/1 | pass |
+| sky130 | recharge | slow_cold | ve=0.9 spad_series=2000 | recharge_ps | 367.6 | 367.6 | 0.00 | fired 1/1 | pass |
+| sky130 | deadtime | slow_cold | ve=0.9 | dead_min_ns | 6.5822 | 6.59 | -0.12 | fired_min 1/1, fired_max 1/1 | pass, with row dead_time_5ns missed in both runs |
+| sky130 | deadtime | fast_hot | ve=0.9 | dead_max_ns | 444.6 | 444.58 | 0.00 | fired_min 1/1, fired_max 1/1 | pass, with row dead_time_500ns missed in both runs |
+| sky130 | deadtime | fast_hot | ve=1.0 | dead_max_ns | 444.66 | 444.64 | 0.00 | fired_min 1/1, fired_max 1/1 | pass, with row dead_time_500ns missed in both runs |
+| sky130 | deadmc | tt | - | dead_ns | -0.03241 | -0.03211 | -0.93 | fired 1/1 | pass |
+| sky130 | deadmc | tt | - | width_ns | 29.968 | 29.968 | 0.00 | fired 1/1 | pass |
+| sky130 | energy | fast_hot | ve=0.9 | event_pj | 1.8778 | 1.8765 | 0.07 | fired 1/1, fired_long 1/1 | pass |
+| sky130 | energy | fast_hot | ve=0.9 | event_long_pj | 1.9261 | 1.9267 | -0.03 | fired 1/1, fired_long 1/1 | pass |
+| sky130 | leak | fast_hot | - | static_na | 301.59 | 301.59 | 0.00 | fired 0/0 | pass, with row static_current missed in both runs |
+| sky130 | modes | slow_cold | ve=0.9 | late_quench_ps | 255.08 | 256.37 | -0.50 | stuck 0/0 | pass |
+
+Checksum of the inputs (SHA-256): 9e835358fb2baa60513c6d52824519908647961bb29ab1502f4d082653fdcca7
+
+<!-- end of steps sky130 -->
+
+### SG13G2
+
+<!-- steps sg13g2: made by tclsh sizing/steps.tcl sg13g2 --write -->
+
+Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-23 in 20 min, generated by sizing/steps.tcl from runs of signoff sim on the schematic:
+
+| Kit | Bench | Corner | At | Figure | Committed | Reference | Difference, % | Firing, committed/reference | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2 | quench | slow_cold | ve=0.9 | quench_ps | 172.39 | 172.39 | 0.00 | fired 1/1 | pass |
+| sg13g2 | quench | slow_cold | ve=0.9 spad_series=2000 | quench_ps | 239.14 | 239.14 | 0.00 | fired 1/1 | pass |
+| sg13g2 | recharge | slow_cold | ve=0.9 | recharge_ps | 382.3 | 382.4 | -0.03 | fired 1/1 | pass |
+| sg13g2 | recharge | slow_cold | ve=1.0 | recharge_ps | 382.2 | 382.2 | 0.00 | fired 1/1 | pass |
+| sg13g2 | recharge | slow_cold | ve=0.9 spad_series=2000 | recharge_ps | 382.3 | 382.3 | 0.00 | fired 1/1 | pass |
+| sg13g2 | deadtime | slow_hot | ve=1.0 | dead_min_ns | 7.3422 | 7.3424 | 0.00 | fired_min 1/1, fired_max 1/1 | pass, with row dead_time_5ns missed in both runs |
+| sg13g2 | deadtime | fast_hot | ve=0.9 | dead_max_ns | 401.76 | 402.02 | -0.06 | fired_min 1/1, fired_max 1/1 | pass, with row dead_time_500ns missed in both runs |
+| sg13g2 | deadmc | tt | - | dead_ns | 0.01527 | 0.01576 | -3.11 | fired 1/1 | fail: dead_ns differs from the reference by -3.11 %, more than 2 % |
+| sg13g2 | deadmc | tt | - | width_ns | 30.015 | 30.016 | 0.00 | fired 1/1 | pass |
+| sg13g2 | energy | fast_hot | ve=0.9 | event_pj | 0.74513 | 0.74482 | 0.04 | fired 1/1, fired_long 1/1 | pass |
+| sg13g2 | energy | fast_cold | ve=0.9 | event_long_pj | 1.0394 | 1.0394 | 0.00 | fired 1/1, fired_long 1/1 | pass |
+| sg13g2 | energy | fast_cold | ve=1.0 | event_long_pj | 1.0413 | 1.0413 | 0.00 | fired 1/1, fired_long 1/1 | pass |
+| sg13g2 | leak | fast_hot | - | static_na | 47.06 | 47.06 | 0.00 | fired 0/0 | pass |
+| sg13g2 | modes | slow_cold | ve=0.9 | late_quench_ps | 262.59 | 265.02 | -0.92 | stuck 0/0 | pass |
+| sg13g2 | modes | slow_hot | ve=0.9 | late_quench_ps | 245.28 | 248.94 | -1.47 | stuck 0/0 | pass |
+
+Checksum of the inputs (SHA-256): 9e835358fb2baa60513c6d52824519908647961bb29ab1502f4d082653fdcca7
+
+<!-- end of steps sg13g2 -->

@@ -1,0 +1,3 @@
+# Steps
+
+The results are not written yet.
