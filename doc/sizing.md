@@ -21,15 +21,15 @@ The model tests (tests/spad.test, run by make test on 2026-12-23) gave these fig
 
 | Corner | sky130 C sim / hand, fF | SG13G2 C sim / hand, fF | sky130 leakage, nA | SG13G2 leakage, nA | sky130 step, nA | SG13G2 step, nA |
 |---|---|---|---|---|---|---|
-| tt | 32.43 / 32.43 | 38.28 / 38.29 | 0.011 (0.011) | 40.8 (54.1) | 0.058 (0.058) | 39.9 (53) |
-| slow_cold | 34.08 / 34.08 | 37.91 / 37.92 | 0.029 (0.47) | 24.1 (33.8) | 0.037 (0.4) | 23.6 (33.1) |
-| slow_hot | 34.61 / 34.61 | 38.42 / 38.44 | 5.1 (31) | 70.3 (88.3) | 5.1 (31) | 66.7 (83.8) |
-| fast_cold | 29.83 / 29.83 | 37.91 / 37.92 | 0.011 (0.011) | 24.1 (33.8) | 0.059 (0.059) | 23.9 (33.4) |
-| fast_hot | 30.28 / 30.28 | 38.42 / 38.44 | 0.031 (0.031) | 70.3 (88.3) | 0.06 (0.06) | 68.4 (85.9) |
+| tt | 32.42 / 32.43 | 38.30 / 38.29 | 0.011 (0.011) | 40.8 (54.1) | 0.6 (0.6) | 39.5 (52.5) |
+| slow_cold | 34.07 / 34.08 | 37.92 / 37.92 | 0.029 (0.47) | 24.1 (33.8) | 0.55 (0.1) | 23.2 (32.7) |
+| slow_hot | 34.63 / 34.61 | 38.46 / 38.44 | 5.1 (31) | 70.3 (88.3) | 4.5 (30.2) | 66.3 (83.4) |
+| fast_cold | 29.82 / 29.83 | 37.92 / 37.92 | 0.011 (0.011) | 24.1 (33.8) | 0.61 (0.6) | 23.4 (33) |
+| fast_hot | 30.27 / 30.28 | 38.46 / 38.44 | 0.031 (0.031) | 70.3 (88.3) | 0.62 (0.61) | 68 (85.4) |
 
 The peak current is 0.8991 mA at Ve = 0.9 V, which is Ve over R_S plus the 1 ohm of the closed switch. A current of 102 uA stays latched and one of 98 uA opens at every corner. The anode rests within 3.2 mV of VSS under M1 and M2, and the DC current into a held anode is 4 fA, the off conductance of the switch. With the anode held at VDD, a trigger left at most 1.08 fA in the branch on sky130 and 0.42 fA on SG13G2 (test spad-dead, make test on 2026-12-23), against a limit of 1 uA.
 
-Two figures differ from the plan. The SG13G2 junction is 38.3 fF at tt, not 54 fF, and the hand sum of the dparea card alone gives 37.4 fF. The SG13G2 diode leaks 40.8 nA at 27 C and 70.3 nA at 80 C at 11.2 V, not 65 nA and 113 nA, because 24 to 70 mV of the bias drops across the return. That leakage also sets the one miss of the model. When the anode steps to VDD, the leakage falls and the change flows into the anode through the coupling capacitor for times far below 1 ms, so 24 to 86 nA reach the anode where 10 nA is the limit. The sky130 diode of the combined models has a soft breakdown too, 31 nA at slow_hot and Ve = 1.0 V, which misses the same test there. The return goes to a copy of V(A), so this is the kit diode's own current, and a return to VSS would give 1.2 to 2 uA. Its effect in the pixel is a load of under 0.1 uA on node A while A is held at VDD. The eleven cases are listed in tests/misses.
+Two figures differ from the plan. The SG13G2 junction is 38.3 fF at tt, not 54 fF, and the hand sum of the dparea card alone gives 37.4 fF. The SG13G2 diode leaks 40.8 nA at 27 C and 70.3 nA at 80 C at 11.2 V, not 65 nA and 113 nA, because 24 to 70 mV of the bias drops across the return. That leakage also sets the one miss of the model. When the anode steps to VDD, the leakage falls and the change flows into the anode through the coupling capacitor for times far below its 100 us with the return, so 23 to 86 nA reach the anode where 10 nA is the limit. The sky130 diode of the combined models has a soft breakdown too, 30 nA at slow_hot and Ve = 1.0 V, which misses the same test there. The return goes to a copy of V(A), so this is the kit diode's own current, and a return to VSS would give 1.2 to 2 uA. Its effect in the pixel is a load of under 0.1 uA on node A while A is held at VDD. The eleven cases are listed in tests/misses.
 
 An anode driven by an ideal source rang on the coupling capacitor under the trapezoidal rule when it was 1 nF. The step test uses Gear integration for that reason. Through 1 kohm of source resistance the ringing stayed near 1 nA.
 
