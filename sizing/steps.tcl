@@ -232,68 +232,12 @@ proc steps::prepare {cases} {
 # At most limit runs at once, each signoff sim on one core. The outcome of a run is its exit code, its output and
 # its time in s.
 proc steps::run_all {jobs limit} {
-    variable waiting [dict keys $jobs]
-    variable pool $jobs
-    variable running 0
-    variable most $limit
-    variable outcomes [dict create]
-    variable finished 0
-    launch
-    if {!$finished} { vwait [namespace current]::finished }
-    return $outcomes
+    set commands [lmap {key job} $jobs { list $key [dict get $job folder] [dict get $job command] }]
+    spice::pool $commands $limit [namespace current]::progress
 }
 
-proc steps::launch {} {
-    variable waiting
-    variable pool
-    variable running
-    variable most
-    variable outcomes
-    variable output
-    variable started
-    while {$running < $most && [llength $waiting]} {
-        set waiting [lassign $waiting key]
-        set job [dict get $pool $key]
-        set here [pwd]
-        cd [dict get $job folder]
-        set failed [catch {open |[list {*}[dict get $job command] < /dev/null 2>@1] r} channel]
-        cd $here
-        if {$failed} {
-            dict set outcomes $key [dict create code "not started" text $channel seconds 0]
-            continue
-        }
-        chan configure $channel -blocking 0
-        set output($key) ""
-        set started($key) [clock milliseconds]
-        chan event $channel readable [list [namespace current]::collect $channel $key]
-        incr running
-    }
-    if {!$running && ![llength $waiting]} { variable finished 1 }
-}
-
-proc steps::collect {channel key} {
-    variable output
-    variable started
-    variable outcomes
-    variable running
-    append output($key) [read $channel]
-    if {![eof $channel]} { return }
-    chan configure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} problem options]} {
-        set status [dict get $options -errorcode]
-        switch [lindex $status 0] {
-            CHILDSTATUS { set code [lindex $status 2] }
-            CHILDKILLED { set code "killed by [lindex $status 2]" }
-            default { set code "failed: $problem" }
-        }
-    }
-    set seconds [expr {([clock milliseconds] - $started($key)) / 1000.0}]
-    dict set outcomes $key [dict create code $code text $output($key) seconds $seconds]
-    puts stderr [format "steps: %s %s, exit %s, %.1f s" {*}$key $code $seconds]
-    unset output($key) started($key)
-    incr running -1
-    launch
+proc steps::progress {key outcome} {
+    puts stderr [format "steps: %s %s, exit %s, %.1f s" {*}$key [dict get $outcome code] [dict get $outcome seconds]]
 }
 
 # OUTPUT OF SIGNOFF SIM

@@ -216,13 +216,16 @@ proc spice::slurp {file} {
     return $text
 }
 
-# BATCHES
-# Each job {key kit folder name body} runs in a tclsh of its own through this file's job mode, at most limit at
-# once, and ngspice keeps one thread in each. The outcome of a key is {ok LOG} or {error MESSAGE}.
-proc spice::batch {jobs {limit 8}} {
+# POOL
+# Each job {key folder command ?input?} runs as a process started in folder, at most limit at once, with input on
+# its standard input or else /dev/null. The outcome of a key is a dict of code (the exit code, "killed by SIGNAL" or
+# "failed: MESSAGE"), text (what it printed on both streams) and seconds. done, when given, is called with the key
+# and the outcome as each job ends.
+proc spice::pool {jobs {limit 8} {done {}}} {
     variable waiting $jobs
     variable running 0
     variable most $limit
+    variable report $done
     variable outcomes [dict create]
     variable finished 0
     launch
@@ -237,43 +240,87 @@ proc spice::launch {} {
     variable outcomes
     while {$running < $most && [llength $waiting]} {
         set waiting [lassign $waiting job]
-        if {[catch {start {*}$job} problem]} { dict set outcomes [lindex $job 0] [list error $problem] }
+        if {[catch {start {*}$job} problem]} {
+            dict set outcomes [lindex $job 0] [dict create code "failed: $problem" text "" seconds 0]
+        }
     }
     if {!$running && ![llength $waiting]} { variable finished 1 }
 }
 
-proc spice::start {key kit folder name body} {
-    variable script
+proc spice::start {key folder command {input ""}} {
     variable running
     variable collected
-    file delete -force $folder
-    set channel [open |[list [info nameofexecutable] $script job $kit $folder $name 2>@1] r+]
-    puts -nonewline $channel $body
-    chan close $channel write
+    variable started
+    set here [pwd]
+    cd $folder
+    try {
+        if {$input eq ""} {
+            set channel [open |[list {*}$command < /dev/null 2>@1] r]
+        } else {
+            set channel [open |[list {*}$command 2>@1] r+]
+            puts -nonewline $channel $input
+            chan close $channel write
+        }
+    } finally {
+        cd $here
+    }
     chan configure $channel -blocking 0
     set collected($key) ""
+    set started($key) [clock milliseconds]
     chan event $channel readable [list [namespace current]::collect $channel $key]
     incr running
 }
 
 proc spice::collect {channel key} {
     variable collected
+    variable started
     variable outcomes
     variable running
+    variable report
     append collected($key) [read $channel]
     if {![eof $channel]} { return }
     chan configure $channel -blocking 1
-    set text [string trim $collected($key)]
-    unset collected($key)
-    if {[catch {close $channel} problem]} {
-        dict set outcomes $key [list error "job stopped: $problem $text"]
-    } elseif {[catch {llength $text} count] || $count != 2 || [lindex $text 0] ni {ok error}} {
-        dict set outcomes $key [list error "job printed no outcome: $text"]
-    } else {
-        dict set outcomes $key $text
+    set code 0
+    if {[catch {close $channel} problem options]} {
+        set status [dict get $options -errorcode]
+        switch [lindex $status 0] {
+            CHILDSTATUS { set code [lindex $status 2] }
+            CHILDKILLED { set code "killed by [lindex $status 2]" }
+            default { set code "failed: $problem" }
+        }
     }
+    set seconds [expr {([clock milliseconds] - $started($key)) / 1000.0}]
+    set outcome [dict create code $code text $collected($key) seconds $seconds]
+    unset collected($key) started($key)
+    dict set outcomes $key $outcome
+    if {$report ne ""} { {*}$report $key $outcome }
     incr running -1
     launch
+}
+
+# BATCHES
+# Each job {key kit folder name body} runs in a tclsh of its own through this file's job mode, at most limit at
+# once, and ngspice keeps one thread in each. The outcome of a key is {ok LOG} or {error MESSAGE}.
+proc spice::batch {jobs {limit 8}} {
+    variable script
+    set commands {}
+    foreach job $jobs {
+        lassign $job key kit folder name body
+        file delete -force $folder
+        lappend commands [list $key [pwd] [list [info nameofexecutable] $script job $kit $folder $name] $body]
+    }
+    set outcomes [dict create]
+    dict for {key outcome} [pool $commands $limit] {
+        set text [string trim [dict get $outcome text]]
+        if {[dict get $outcome code] ne "0"} {
+            dict set outcomes $key [list error "job stopped ([dict get $outcome code]): $text"]
+        } elseif {[catch {llength $text} count] || $count != 2 || [lindex $text 0] ni {ok error}} {
+            dict set outcomes $key [list error "job printed no outcome: $text"]
+        } else {
+            dict set outcomes $key $text
+        }
+    }
+    return $outcomes
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq $spice::script && [lindex $argv 0] eq "job"} {

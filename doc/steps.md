@@ -79,7 +79,7 @@ Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-23 in 20 min, 
 | sky130 | leak | fast_hot | - | static_na | 301.59 | 301.59 | 0.00 | fired 0/0 | pass, with row static_current missed in both runs |
 | sky130 | modes | slow_cold | ve=0.9 | late_quench_ps | 255.08 | 256.37 | -0.50 | stuck 0/0 | pass |
 
-Checksum of the inputs (SHA-256): 9e835358fb2baa60513c6d52824519908647961bb29ab1502f4d082653fdcca7
+Checksum of the inputs (SHA-256): 8b3dcb7bb97eb95450d8bab86756881d961277cdc27f2ab682b103aedc08f120
 
 <!-- end of steps sky130 -->
 
@@ -107,6 +107,6 @@ Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-23 in 20 min, 
 | sg13g2 | modes | slow_cold | ve=0.9 | late_quench_ps | 262.59 | 265.02 | -0.92 | stuck 0/0 | pass |
 | sg13g2 | modes | slow_hot | ve=0.9 | late_quench_ps | 245.28 | 248.94 | -1.47 | stuck 0/0 | pass |
 
-Checksum of the inputs (SHA-256): 9e835358fb2baa60513c6d52824519908647961bb29ab1502f4d082653fdcca7
+Checksum of the inputs (SHA-256): 8b3dcb7bb97eb95450d8bab86756881d961277cdc27f2ab682b103aedc08f120
 
 <!-- end of steps sg13g2 -->
