@@ -69,18 +69,31 @@ let quenched = stop
 let falling = v(excess) * (time ge trigger) + 10 * (time lt trigger)
 meas tran quenched when falling=$&low_excess fall=1
 
+* DETECTION
+* The time stamp of the event: OUT rising through half of VDD.
+let half_supply = 0.5 * supply
+let detect = stop
+let rising = v(out) * (time ge trigger) - 10 * (time lt trigger)
+meas tran detect when rising=$&half_supply rise=1
+
 let quench_ps = window
 let quench_v_ps = window
+let detect_ps = window
 if rest and (high lt stop) and (off lt stop)
   let quench_ps = (off - trigger) * 1e12
 end
 if rest and (high lt stop) and (quenched lt stop)
   let quench_v_ps = (quenched - trigger) * 1e12
 end
+if rest and (detect lt stop)
+  let detect_ps = (detect - trigger) * 1e12
+end
 let fired = rest and (high lt stop)
 let peak_ua = peak * 1e6
 let agree_pct = 100 * abs(quench_ps - quench_v_ps) / max(quench_ps, quench_v_ps)
-print quench_ps quench_v_ps peak_ua agree_pct fired
-print rest_a rest_out rest_reset high
+let trigger_ns = trigger * 1e9
+print quench_ps quench_v_ps peak_ua agree_pct detect_ps fired
+print rest_a rest_out rest_reset rest high trigger_ns window
+write quench.raw v(out)
 .endc
 .end

@@ -545,3 +545,23 @@ quench above 300 ps in any run.
      - Not built, held in ``vanq:view:datasheet_sky130`` and
        ``vanq:view:datasheet_sg13g2``, whose reasons name the OUT load and
        the SPAD diameter.
+   * - L19
+     - At 2 kohm of series resistance, sky130 slow_cold and Ve 0.9 V, the
+       SPAD releases itself when A reaches Ve less 100 uA times R_S, and
+       quench_ps stops there at about 240 ps. The loop then needs 627 ps
+       to bring the excess below a tenth, 61 % apart from the current
+       figure, which quench_agreement saw only at 1 kohm. OUT rose 1.4 ns
+       after the trigger.
+     - moderate
+     - Own rows quench_agreement_rs (0.5 and 2 kohm) and
+       quench_time_detect (trigger to OUT at VDD/2, at most 1 ns, at 0.5,
+       1 and 2 kohm), with detect_ps read again from the raw file and
+       held by quench_time_detect_raw. Inv2's PMOS on sky130 went from
+       1/0.15 to 3.5/0.16 um for the latency. No size of the sense loop
+       met the agreement without lengthening quench_time_rs (Sizing of the
+       AQR pixel, Quench over the series resistance).
+     - quench_time_detect and quench_time_detect_raw are met on the
+       schematic of both kits, and quench_agreement_rs on SG13G2. On
+       sky130 it stays in ``aqr_sky130:spec:quench_agreement_rs*`` at
+       65.7 %, and the datasheet rows name the largest R_S served, 1.75
+       kohm on sky130 and 2.25 kohm on SG13G2.

@@ -19,6 +19,7 @@ namespace eval steps {
         {sky130 quench slow_cold {ve=0.9} quench_ps}
         {sky130 quench slow_cold {ve=0.9 spad_series=2000} quench_ps}
         {sky130 quench slow_cold {ve=1.0 spad_series=2000} quench_ps}
+        {sky130 quench slow_cold {ve=0.9 spad_series=2000} detect_ps}
         {sky130 recharge slow_cold {ve=0.9} recharge_ps}
         {sky130 recharge slow_cold {ve=1.0} recharge_ps}
         {sky130 recharge slow_cold {ve=0.9 spad_series=2000} recharge_ps}
@@ -33,6 +34,7 @@ namespace eval steps {
         {sky130 modes slow_cold {ve=0.9} late_quench_ps}
         {sg13g2 quench slow_cold {ve=0.9} quench_ps}
         {sg13g2 quench slow_cold {ve=0.9 spad_series=2000} quench_ps}
+        {sg13g2 quench slow_cold {ve=0.9 spad_series=2000} detect_ps}
         {sg13g2 recharge slow_cold {ve=0.9} recharge_ps}
         {sg13g2 recharge slow_cold {ve=1.0} recharge_ps}
         {sg13g2 recharge slow_cold {ve=0.9 spad_series=2000} recharge_ps}

@@ -391,4 +391,117 @@ test raw-post-no-supply {SIGNOFF_VDD is not a number} -body {
     run_post [post_folder no_supply $both_raws $hand_log] 1.8V
 } -returnCodes error -result {dead_raw: SIGNOFF_VDD is 1.8V, not a positive number}
 
+# QUENCH POST SCRIPT
+test raw-quench-run {the quench deck runs and writes quench.raw} -body {
+    run_case raw_quench
+    file exists [file join $runs raw_quench quench.raw]
+} -result 1
+
+# A run folder as signoff leaves it after the quench bench, with the raw file of the quench deck and a log.
+proc quench_folder {name log} {
+    global runs
+    set folder [file join $runs post_quench_$name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $runs raw_quench quench.raw] [file join $folder quench.raw]
+    spice::write [file join $folder run.log] $log
+    return $folder
+}
+
+# Runs a post script from the project root with only the given SIGNOFF variables set and returns its figures.
+proc run_script {script settings} {
+    global root env
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    array set env $settings
+    set here [pwd]
+    cd $root
+    try {
+        set output [exec [info nameofexecutable] tools/$script.tcl]
+    } finally {
+        cd $here
+        array unset env SIGNOFF_*
+        array set env $saved
+    }
+    spice::figures $output
+}
+
+proc run_quench {folder {vdd 1.8}} {
+    run_script quench_raw [list SIGNOFF_DIR $folder SIGNOFF_VDD $vdd]
+}
+
+set quench_log [spice::slurp [file join $cases raw_quench.txt]]
+
+test raw-quench-hand {OUT crosses half the supply 300 ps after the trigger, as the log prints} -body {
+    set figures [run_quench [quench_folder hand $quench_log]]
+    list [dict keys $figures] [near [dict get $figures detect_raw_ps] 300 1e-6] \
+        [dict get $figures detect_raw_difference_ps]
+} -result {{detect_raw_ps detect_raw_difference_ps} 1 0.0000}
+
+# The limit is 1 ps, so the late log is just outside it and the early one inside.
+foreach {name difference} {late 1.5000 early 0.8000} {
+    test raw-quench-$name "the log prints detect_ps $difference ps $name of the raw file" -body {
+        set log [spice::slurp [file join $cases raw_quench_$name.txt]]
+        dict get [run_quench [quench_folder $name $log]] detect_raw_difference_ps
+    } -result $difference
+}
+
+test raw-quench-not-at-rest {the pixel was not at rest, so the window is read} -body {
+    set log [regsub -line {^rest = .*$} $quench_log "rest = 0.0000000000e+00"]
+    dict get [run_quench [quench_folder not_at_rest $log]] detect_raw_ps
+} -result 5000
+
+test raw-quench-no-rise {OUT never reaches half a 5 V supply, so the window is read} -body {
+    dict get [run_quench [quench_folder no_rise $quench_log] 5] detect_raw_ps
+} -result 5000
+
+test raw-quench-past-window {a window of 250 ps closes before the crossing at 300 ps} -body {
+    set log [regsub -line {^window = .*$} $quench_log "window = 2.5000000000e+02"]
+    dict get [run_quench [quench_folder past_window $log]] detect_raw_ps
+} -result 250
+
+test raw-quench-before-trigger {a rise before a trigger at 2 ns is passed over} -body {
+    set log [regsub -line {^trigger_ns = .*$} $quench_log "trigger_ns = 2.0000000000e+00"]
+    dict get [run_quench [quench_folder before_trigger $log]] detect_raw_ps
+} -result 5000
+
+test raw-quench-missing-raw {the folder holds no quench.raw} -body {
+    set folder [quench_folder missing_raw $quench_log]
+    file delete [file join $folder quench.raw]
+    run_quench $folder
+} -returnCodes error -match glob -result {quench_raw: raw: no raw file */post_quench_missing_raw/quench.raw}
+
+test raw-quench-truncated-raw {quench.raw is cut short} -body {
+    set folder [quench_folder truncated_raw $quench_log]
+    set file [file join $folder quench.raw]
+    set data [bytes $file]
+    set channel [open $file w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [string range $data 0 end-8]
+    close $channel
+    run_quench $folder
+} -returnCodes error -match glob -result {quench_raw: raw: quench.raw plot 1 is truncated: *}
+
+test raw-quench-missing-trigger {the log prints no trigger_ns} -body {
+    run_quench [quench_folder missing_trigger [regsub -line {^trigger_ns = .*$} $quench_log ""]]
+} -returnCodes error -result {quench_raw: run.log prints no trigger_ns}
+
+test raw-quench-rest-half {the log prints rest as neither 0 nor 1} -body {
+    run_quench [quench_folder rest_half [regsub -line {^rest = .*$} $quench_log "rest = 0.5"]]
+} -returnCodes error -result {quench_raw: run.log prints rest as 0.5, not 0 or 1}
+
+test raw-quench-detect-word {the log prints detect_ps as a word} -body {
+    run_quench [quench_folder detect_word [regsub -line {^detect_ps = .*$} $quench_log "detect_ps = window"]]
+} -returnCodes error -result {quench_raw: run.log prints detect_ps as window, not a number}
+
+test raw-quench-no-folder {SIGNOFF_DIR is not set} -body {
+    run_script quench_raw {SIGNOFF_VDD 1.8}
+} -returnCodes error -result {quench_raw: SIGNOFF_DIR is not set}
+
+test raw-quench-no-log {the folder holds quench.raw and no log} -body {
+    set folder [quench_folder no_log $quench_log]
+    file delete [file join $folder run.log]
+    run_quench $folder
+} -returnCodes error -match glob -result {quench_raw: no file in */post_quench_no_log prints detect_ps}
+
 cleanupTests

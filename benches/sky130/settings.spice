@@ -6,8 +6,8 @@
 
 * BIAS CURRENTS INTO THE REPLICA
 * Set by sizing/sweep.tcl (make sweep) from the dead times at tt.
-.param i_30=26.7u
-.param i_40=19.5u
+.param i_30=27.3u
+.param i_40=19.8u
 .param i_300=2.42u
 .param i_hold_min=1.2u
 

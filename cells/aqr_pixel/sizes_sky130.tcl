@@ -18,7 +18,7 @@ device m10 pmos 2.0 0.15
 # GATES
 device inv1_p pmos 0.42 0.5
 device inv1_n nmos_lvt 14.0 0.15 2
-device inv2_p pmos 1.0 0.15
+device inv2_p pmos 3.5 0.16
 device inv2_n nmos 0.5 0.15
 device inv3_p pmos 0.42 1.0
 device inv3_n nmos 0.42 1.0

@@ -24,7 +24,7 @@ XINV1_P SENSE VA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=
 XINV1_N SENSE VA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.0 l=0.15 nf=2 ad=1.96 as=3.71 pd=14.56 ps=29.06
 
 * INV2, OUT = NOT SENSE
-XINV2_P OUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XINV2_P OUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.16 nf=1 ad=0.9275 as=0.9275 pd=7.53 ps=7.53
 XINV2_N OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1325 as=0.1325 pd=1.53 ps=1.53
 
 * INV3, DLYB = NOT DLY

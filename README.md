@@ -73,7 +73,7 @@ The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS 
 | sizes, held to the schematics by tests/pixel.test | cells/aqr_pixel/sizes_KIT.tcl |
 | SPAD macromodel, subcircuit spad with pins anode and cathode | models/spad_KIT.spice |
 | testbenches quench, recharge, deadtime, deadmc, energy, leak and modes, run by signoff | benches/*.sp and benches/modes.tcl, with bias currents and the VHOLD replica in benches/KIT/settings.spice |
-| raw-file reader and the dead-time post script | tools/raw.tcl, tools/dead_raw.tcl |
+| raw-file reader and the post scripts of the deadtime and quench benches, which measure OUT again from the raw file | tools/raw.tcl, tools/post.tcl, tools/dead_raw.tcl, tools/quench_raw.tcl |
 | device characterisation, hand sizing, the dead-time comparison and the sweep over the bias current | sizing/, doc/sizing.md |
 
 Every bench drives VHOLD from a replica of M5 fed by a bias current from its own supply, loads OUT with 100 fF, and starts with an RSTN pulse. On sky130 the NMOS of Inv1 is the low-threshold nfet_01v8_lvt; doc/sizing.md gives the reason.
