@@ -286,33 +286,58 @@ foreach form {binary ascii} {
 }
 
 # POST SCRIPT
-# A run folder as signoff leaves it, with raw files from the dead-time decks and a log.
-proc post_folder {name raws log} {
+# A run folder as signoff leaves it, with copies of raw files (source, then name in the folder) and a log.
+proc run_folder {name copies log} {
     global runs
-    set folder [file join $runs post_$name]
+    set folder [file join $runs $name]
     file delete -force $folder
     file mkdir $folder
-    foreach {deck target} $raws {
-        file copy [file join $runs $deck deadtime_$target.raw] [file join $folder deadtime_$target.raw]
+    foreach {source target} $copies {
+        file copy $source [file join $folder $target]
     }
     spice::write [file join $folder run.log] $log
     return $folder
 }
 
-# Runs the post script from the project root and returns its figures.
-proc run_post {folder {vdd 1.8}} {
+# The raw files of the dead-time decks, by deck and run.
+proc post_folder {name raws log} {
+    global runs
+    set copies {}
+    foreach {deck target} $raws {
+        lappend copies [file join $runs $deck deadtime_$target.raw] deadtime_$target.raw
+    }
+    run_folder post_$name $copies $log
+}
+
+# Runs a post script from the project root with only the given SIGNOFF variables set and returns its figures.
+proc run_script {script settings} {
     global root env
-    set env(SIGNOFF_DIR) $folder
-    set env(SIGNOFF_VDD) $vdd
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    array set env $settings
     set here [pwd]
     cd $root
     try {
-        set output [exec [info nameofexecutable] tools/dead_raw.tcl]
+        set output [exec [info nameofexecutable] tools/$script.tcl]
     } finally {
         cd $here
-        unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
+        array unset env SIGNOFF_*
+        array set env $saved
     }
     spice::figures $output
+}
+
+proc run_post {folder {vdd 1.8}} {
+    run_script dead_raw [list SIGNOFF_DIR $folder SIGNOFF_VDD $vdd]
+}
+
+# Cuts the last 8 bytes off a raw file.
+proc truncate {file} {
+    set data [bytes $file]
+    set channel [open $file w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [string range $data 0 end-8]
+    close $channel
 }
 
 set hand_log [spice::slurp [file join $cases raw_dead.txt]]
@@ -356,12 +381,7 @@ test raw-post-missing-raw {the max raw file is missing} -body {
 
 test raw-post-truncated-raw {the min raw file is cut short} -body {
     set folder [post_folder truncated_raw $both_raws $hand_log]
-    set file [file join $folder deadtime_min.raw]
-    set data [bytes $file]
-    set channel [open $file w]
-    fconfigure $channel -translation binary
-    puts -nonewline $channel [string range $data 0 end-8]
-    close $channel
+    truncate [file join $folder deadtime_min.raw]
     run_post $folder
 } -returnCodes error -match glob -result {dead_raw: raw: deadtime_min.raw plot 1 is truncated: *}
 
@@ -400,30 +420,7 @@ test raw-quench-run {the quench deck runs and writes quench.raw} -body {
 # A run folder as signoff leaves it after the quench bench, with the raw file of the quench deck and a log.
 proc quench_folder {name log} {
     global runs
-    set folder [file join $runs post_quench_$name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $runs raw_quench quench.raw] [file join $folder quench.raw]
-    spice::write [file join $folder run.log] $log
-    return $folder
-}
-
-# Runs a post script from the project root with only the given SIGNOFF variables set and returns its figures.
-proc run_script {script settings} {
-    global root env
-    set saved [array get env SIGNOFF_*]
-    array unset env SIGNOFF_*
-    array set env $settings
-    set here [pwd]
-    cd $root
-    try {
-        set output [exec [info nameofexecutable] tools/$script.tcl]
-    } finally {
-        cd $here
-        array unset env SIGNOFF_*
-        array set env $saved
-    }
-    spice::figures $output
+    run_folder post_quench_$name [list [file join $runs raw_quench quench.raw] quench.raw] $log
 }
 
 proc run_quench {folder {vdd 1.8}} {
@@ -473,12 +470,7 @@ test raw-quench-missing-raw {the folder holds no quench.raw} -body {
 
 test raw-quench-truncated-raw {quench.raw is cut short} -body {
     set folder [quench_folder truncated_raw $quench_log]
-    set file [file join $folder quench.raw]
-    set data [bytes $file]
-    set channel [open $file w]
-    fconfigure $channel -translation binary
-    puts -nonewline $channel [string range $data 0 end-8]
-    close $channel
+    truncate [file join $folder quench.raw]
     run_quench $folder
 } -returnCodes error -match glob -result {quench_raw: raw: quench.raw plot 1 is truncated: *}
 
