@@ -81,3 +81,20 @@ rule nwell.pdiff_enclosure 0.31 NW.c
 rule nwell.ndiff_space 0.31 NW.d
 rule nwell.ntap_enclosure 0.24 NW.e
 rule nwell.ptap_space 0.24 NW.f
+
+# GDS LAYERS
+# Activ is both diffusion and tap, a p tap being Activ in pSD outside NWell.
+gds diff 1 0
+gds tap 1 0
+gds poly 5 0
+gds nwell 31 0
+gds pimplant 14 0
+gds nimplant 7 0
+gds contact 6 0
+gds m1 8 0
+gds via1 19 0
+gds m2 10 0
+gds m1_label 8 25
+gds m1_pin 8 2
+gds m2_label 10 25
+gds m2_pin 10 2

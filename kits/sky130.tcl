@@ -94,3 +94,26 @@ rule nwell.pdiff_enclosure 0.18 difftap.8
 rule nwell.ndiff_space 0.34 difftap.9
 rule nwell.ntap_enclosure 0.18 difftap.10
 rule nwell.ptap_space 0.13 difftap.11
+
+# GDS LAYERS
+# Magic writes a label's box and text on the label and pin purposes.
+gds diff 65 20
+gds tap 65 44
+gds poly 66 20
+gds nwell 64 20
+gds pimplant 94 20
+gds nimplant 93 44
+gds npc 95 20
+gds lvt 125 44
+gds contact 66 44
+gds local 67 20
+gds local_contact 67 44
+gds m1 68 20
+gds via1 68 44
+gds m2 69 20
+gds local_label 67 5
+gds local_pin 67 16
+gds m1_label 68 5
+gds m1_pin 68 16
+gds m2_label 69 5
+gds m2_pin 69 16

@@ -64,4 +64,37 @@ test table-no-supply {a table with no supply line} -body {
     vanq::read_table nokit [file join $cases no_supply.tcl]
 } -returnCodes error -result {vanq: kit nokit, no_supply.tcl: no supply line}
 
+# GDS LAYERS
+test table-gds {gds lines give each name its layer and purpose, and two names may share a layer} -body {
+    dict get [vanq::read_table nokit [file join $cases gds_good.tcl]] gds
+} -result {diff {1 0} tap {1 0} poly {5 0} nwell {31 0} pimplant {14 0} m1 {8 0} m1_label {8 25}}
+
+test table-gds-twice {a GDS layer given twice} -body {
+    vanq::read_table nokit [file join $cases gds_twice.tcl]
+} -returnCodes error -result {vanq: kit nokit, gds_twice.tcl line 8: GDS layer tap is given twice}
+
+test table-gds-not-whole {a purpose that is not a whole number} -body {
+    vanq::read_table nokit [file join $cases gds_not_whole.tcl]
+} -returnCodes error -result {vanq: kit nokit, gds_not_whole.tcl line 7: GDS layer tap takes two whole numbers, not '65 4.4'}
+
+test table-gds-too-few {a gds line with no purpose} -body {
+    vanq::read_table nokit [file join $cases gds_too_few.tcl]
+} -returnCodes error -result {vanq: kit nokit, gds_too_few.tcl line 6: 'gds' takes 3 values, not 2}
+
+test table-gds-bad-name {a GDS layer name that is not a name} -body {
+    vanq::read_table nokit [file join $cases gds_bad_name.tcl]
+} -returnCodes error -result {vanq: kit nokit, gds_bad_name.tcl line 6: GDS layer name 'Tap-1' is not a name}
+
+test table-gds-none {a table with no gds lines has none} -body {
+    dict get [vanq::read_table nokit [file join $cases minimal.tcl]] gds
+} -result {}
+
+foreach kit {sky130 sg13g2} taps {{65 44} {1 0}} {
+    test table-gds-$kit {the kit's GDS layers for the ring check} -body {
+        vanq::kit $kit
+        set gds [dict get $vanq::table gds]
+        list [dict get $gds tap] [lsort -unique [lmap name {diff tap poly nwell pimplant m1} { dict exists $gds $name }]]
+    } -result [list $taps 1]
+}
+
 cleanupTests

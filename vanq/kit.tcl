@@ -57,9 +57,9 @@ proc vanq::read_data {file words handler prefix} {
 }
 
 proc vanq::read_table {name file} {
-    set table [dict create name $name rules {} sources {} layers {} devices {}]
+    set table [dict create name $name rules {} sources {} layers {} devices {} gds {}]
     variable loading [dict create]
-    read_data $file {magicrc supply device layer rule} vanq::table_line "vanq: kit $name, "
+    read_data $file {magicrc supply device layer rule gds} vanq::table_line "vanq: kit $name, "
     set table [dict merge $table $loading]
     foreach key {magicrc supply} {
         if {![dict exists $table $key]} { error "vanq: kit $name, [file tail $file]: no $key line" }
@@ -69,7 +69,7 @@ proc vanq::read_table {name file} {
 
 proc vanq::table_line {word args} {
     variable loading
-    set counts {magicrc 1 supply 1 device 2 layer 2 rule 3}
+    set counts {magicrc 1 supply 1 device 2 layer 2 rule 3 gds 3}
     if {[llength $args] != [dict get $counts $word]} {
         error "'$word' takes [dict get $counts $word] values, not [llength $args]"
     }
@@ -87,6 +87,15 @@ proc vanq::table_line {word args} {
             if {[dict exists $loading rules $key]} { error "rule $key is given twice" }
             dict set loading rules $key $value
             dict set loading sources $key $source
+        }
+        gds {
+            lassign $args key layer purpose
+            if {![regexp {^[a-z][a-z0-9_]*$} $key]} { error "GDS layer name '$key' is not a name" }
+            foreach value [list $layer $purpose] {
+                if {![regexp {^[0-9]+$} $value]} { error "GDS layer $key takes two whole numbers, not '$layer $purpose'" }
+            }
+            if {[dict exists $loading gds $key]} { error "GDS layer $key is given twice" }
+            dict set loading gds $key [list [scan $layer %d] [scan $purpose %d]]
         }
     }
 }

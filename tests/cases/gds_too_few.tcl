@@ -1,0 +1,6 @@
+# KIT
+magicrc nokit/nokit.magicrc
+supply 1.8
+
+# GDS LAYERS
+gds diff 65
