@@ -2,9 +2,11 @@ KITS := sky130 sg13g2
 KIT ?= $(KITS)
 CELLS := prim_pair_n prim_pair_p prim_device_min prim_starved prim_moscap_n prim_moscap_p prim_rail
 TCLSH ?= tclsh
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+PIXEL_KITS :=
 LIBRARY := $(wildcard vanq/*.tcl)
 
-.PHONY: all layouts test check signoff characterise sizing compare sweep primitives steps clean
+.PHONY: all layouts test check check-ring signoff characterise sizing compare sweep primitives steps clean
 
 all: layouts
 
@@ -18,6 +20,13 @@ $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))
 
 test:
 	$(TCLSH) tests/all.tcl
+
+check-ring: $(foreach kit,$(KIT),build/$(kit)/aqr_pixel.gds)
+	@status=0; \
+	for kit in $(KIT); do \
+		$(PYTHON) tools/ring_check.py $$kit build/$$kit/aqr_pixel.gds || status=1; \
+	done; \
+	exit $$status
 
 # Outside CI: the device tables are committed, and a test holds them to the size tables.
 characterise:
@@ -53,6 +62,7 @@ check:
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory KIT="$(KITS)" signoff || status=1; \
+	$(if $(PIXEL_KITS),$(MAKE) --no-print-directory KIT="$(PIXEL_KITS)" check-ring || status=1;) \
 	echo; echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	echo; echo "MISSES (tests/misses)"; cat tests/misses; \
 	exit $$status

@@ -14,10 +14,20 @@ The library will carry a compact active quenching and recharge (AQR) pixel for S
 | Command | What it does |
 |---|---|
 | `make` | builds every layout, netlist and view of both kits from source, under build/KIT/ (`make KIT=sky130` or `make KIT=sg13g2` for one kit) |
-| `make check` | runs the tests, `signoff run` on signoff/aqr_sky130.toml and signoff/aqr_sg13g2.toml, and prints signoff/pending and tests/misses |
+| `make check` | runs the tests, `signoff run` on signoff/aqr_sky130.toml and signoff/aqr_sg13g2.toml, `make check-ring` for the kits in PIXEL_KITS, and prints signoff/pending and tests/misses |
+| `make check-ring` | runs tools/ring_check.py on build/KIT/aqr_pixel.gds for each kit in KIT |
 
 `make test` runs the tests alone. Six targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, writes the tables and sets the bias currents in benches/KIT/settings.spice, `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md, and `make steps` runs each bench at the worst corner of its row as committed and against a 2 ps reference and writes the table into doc/steps.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40, 300 and 600 ns at tt, when doc/primitives.md no longer matches a fresh run, or when doc/steps.md no longer matches the benches or holds a case that fails.
 
+## Ring check
+
+`tools/ring_check.py KIT [GDS] [--top CELL]` checks that the pixel sits whole inside one closed p tap ring. It reads the GDS flat (build/KIT/aqr_pixel.gds by default, the only top cell unless --top names one) with the layer numbers of the `gds` lines of kits/KIT.tcl. The ring is the connected p tap (tap under the p implant, outside the n-well) that forms a loop with one hole and carries metal 1 that also forms a loop around that hole. Every device (poly over diffusion), diffusion and tap other than the ring, poly, n-well and any other drawn shape must lie in the hole. A contact or metal shape that overlaps the ring may lie in the hole plus the ring, and the p implant over the ring is the ring's own. Labels are not drawn shapes, so texts on any layer and the label and pin layers of the kit table (NAME_label, NAME_pin) are left out. PIXEL_KITS in the Makefile lists the kits whose pixel is drawn, and `make check` runs the check on those.
+
+| Exit | Last line |
+|---|---|
+| 0 | `ring closed in CELL: hole X0 Y0 X1 Y1 um, area A um2` |
+| 1 | `ring check failed in CELL: ...`, after one line per finding (`outside: LAYER at X0 Y0 X1 Y1 um`, `open: ... at X0 Y0 X1 Y1 um`, `ring: ...`, `not a p ring: ...`) |
+| 2 | `ring_check: ...` on stderr, when the check can't run (no klayout module, no file, not GDS, unknown kit, a garbled gds line) |
 
 ## Tools
 
@@ -27,6 +37,7 @@ The library will carry a compact active quenching and recharge (AQR) pixel for S
 | Netgen | LVS, run by signoff | 1.5.321 |
 | KLayout | the kits' DRC decks, run by signoff | 0.30.8 |
 | ngspice | testbenches, run by signoff | 45 |
+| Python with the klayout module | the ring check and the layouts of its tests (`$PYTHON_EXE`, else python3) | 3.11, klayout 0.30.12 |
 | Tcl with tcltest | the library and its tests (tcltest ships with Tcl 8.6; tcllib is installed beside it) | 8.6.16 |
 | signoff | the sign-off | 1.6c |
 
