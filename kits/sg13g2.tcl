@@ -12,6 +12,7 @@ layer ndiff ndiff
 layer pdiff pdiff
 layer nmos nmos
 layer pmos pmos
+layer nmos_lvt nmos
 layer ndiff_contact ndc
 layer pdiff_contact pdc
 layer ptap psubdiff

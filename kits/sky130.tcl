@@ -12,6 +12,7 @@ layer ndiff ndiff
 layer pdiff pdiff
 layer nmos nmos
 layer pmos pmos
+layer nmos_lvt nfetlvt
 layer ndiff_contact ndc
 layer pdiff_contact pdc
 layer ptap psubdiff
@@ -59,6 +60,13 @@ rule contact.poly_diff_space 0.19 licon.14
 rule npc.contact_enclosure 0.10 licon.15
 rule npc.space 0.27 npc.2
 rule npc.merged_gap 0.26 {NPC grow 130 shrink 130 in sky130A.tech}
+
+# LOW THRESHOLD IMPLANT, drawn by Magic 0.18 um around every LVT gate (lvtn.4b)
+# Both figures are the implant's space plus that enclosure, as Magic's own lvtn.3a and lvtn.3b give them. The
+# KLayout deck's lvtn.3b also holds p diffusion in an n-well 0.415 um from the gate, which difftap.8 and difftap.9
+# already keep 0.52 um from the n diffusion around it.
+rule lvt.gate_space 0.36 {lvtn.3a + lvtn.4b}
+rule lvt.gate_space_along_diff 0.415 {lvtn.3b + lvtn.4b}
 
 # LOCAL INTERCONNECT
 rule local.width 0.17 li.1

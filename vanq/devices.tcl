@@ -3,8 +3,10 @@ namespace eval vanq {}
 # CHECKS
 
 proc vanq::device_checks {opt} {
+    set caller [namespace tail [lindex [info level -1] 0]]
     set type [dict get $opt type]
     if {$type ni {n p}} { error "vanq: -type must be n or p, not '$type'" }
+    channel $caller $type [dict get $opt threshold]
     at_least [dict get $opt w] device.contacted_width "width w"
     at_least [dict get $opt l] poly.width "length l"
     if {[llength [dict get $opt origin]] != 2} { error "vanq: -origin takes x y, not '[dict get $opt origin]'" }
@@ -30,7 +32,7 @@ proc vanq::with_dummies {gates regions dummies} {
 # PUBLIC
 
 proc vanq::device {name args} {
-    set opt [options {type required w required l required fingers 1 dummies 0 origin {0 0}} $args]
+    set opt [options {type required w required l required fingers 1 dummies 0 origin {0 0} threshold standard} $args]
     device_checks $opt
     set gates {}
     set regions {S}
@@ -46,7 +48,7 @@ proc vanq::device {name args} {
 # outer end and one beside the centre dummy. The outer half holds pairs of fingers around a shared drain, with a
 # single finger of A on its own drain at the end and one of B at the centre where the count per device is 2 mod 4.
 proc vanq::pair {name args} {
-    set opt [options {type required w required l required fingers 2 dummies 1 origin {0 0}} $args]
+    set opt [options {type required w required l required fingers 2 dummies 1 origin {0 0} threshold standard} $args]
     device_checks $opt
     set fingers [dict get $opt fingers]
     if {$fingers % 2} {

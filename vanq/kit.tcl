@@ -132,8 +132,35 @@ proc vanq::has_layer {name} {
     dict exists $table layers $name
 }
 
-proc vanq::model {type} {
-    entry devices [dict get {n nmos p pmos} $type] device
+proc vanq::model {type {threshold standard}} {
+    entry devices [channel model $type $threshold] device
+}
+
+# The table key of a device's channel: nmos or pmos, or for -threshold low nmos_lvt or pmos_lvt, which the table
+# must give as a device and a layer. A low-threshold layer other than the standard one is drawn with an implant,
+# and the table must then give the implant's spacings too.
+proc vanq::channel {caller type threshold} {
+    variable table
+    if {$threshold ni {standard low}} {
+        error "vanq: $caller on [kit]: -threshold must be standard or low, not '$threshold'"
+    }
+    set key [dict get {n nmos p pmos} $type]
+    if {$threshold eq "standard"} { return $key }
+    set standard $key
+    append key _lvt
+    foreach {part what} {devices device layers layer} {
+        if {![dict exists $table $part $key]} {
+            error "vanq: $caller on [kit]: -threshold low needs $what $key, which the table of [kit] lacks"
+        }
+    }
+    if {[layer $key] ne [layer $standard]} {
+        foreach rule {lvt.gate_space lvt.gate_space_along_diff} {
+            if {![has_rule $rule]} {
+                error "vanq: $caller on [kit]: -threshold low needs rule $rule, which the table of [kit] lacks"
+            }
+        }
+    }
+    return $key
 }
 
 proc vanq::supply {} {

@@ -35,7 +35,7 @@ proc vanq::row {name opt gates regions} {
 
     # DIFFUSION AND GATES
     set levels [row_levels [most {*}$widths]]
-    set channel [dict get {n nmos p pmos} $type]
+    set channel [channel row $type [expr {[dict exists $opt threshold] ? [dict get $opt threshold] : "standard"}]]
     set diffusion [row_diffusion $type $ox $oy $end $lefts $rights $widths]
     set centres [list [on_grid [expr {$ox + $outer - $gate_space - $cut / 2.0}]]]
     for {set index 1} {$index < $count} {incr index} {
@@ -43,10 +43,11 @@ proc vanq::row {name opt gates regions} {
     }
     lappend centres [on_grid [expr {$end - $outer + $gate_space + $cut / 2.0}]]
     set gate_centres {}
+    set channels {}
     foreach x0 $lefts x1 $rights w_gate $widths {
         lappend gate_centres [on_grid [expr {($x0 + $x1) / 2.0}]]
         rect poly $x0 [expr {$oy - [rule poly.endcap]}] $x1 [expr {$oy + [dict get $levels pad_bottom] - [rule contact.poly_enclosure_end]}]
-        rect $channel $x0 $oy $x1 [expr {$oy + $w_gate}]
+        lappend channels [rect $channel $x0 $oy $x1 [expr {$oy + $w_gate}]]
     }
 
     # CONTACTS
@@ -58,9 +59,20 @@ proc vanq::row {name opt gates regions} {
     set m1_half [row_metal_half]
     row_dummies $name $oy $gates $regions $centres $gate_centres $widths [dict get $levels pad_bottom] [dict get $levels pad_top] $m1_half
 
-    set drawn [since $mark]
-    dict create name $name type $type bbox [bounds $drawn] terminals $terminals diffusion $diffusion \
+    set bbox [bounds [since $mark]]
+    dict create name $name type $type model [entry devices $channel device] bbox $bbox \
+        keepout [row_keepout $type $channel $channels $diffusion $bbox] terminals $terminals diffusion $diffusion \
         pitch [format %.4f [on_grid $pitch]] gates $gates gate_centres [lmap x $gate_centres { format %.4f $x }]
+}
+
+# Other gates and diffusion stay out of the keepout. Around a channel with an implant of its own it is the gates
+# grown by the implant's spacings and the diffusion by its own, so that no neighbour shares the diffusion, and
+# elsewhere it is the bounding box.
+proc vanq::row_keepout {type channel gates diffusion bbox} {
+    if {[layer $channel] eq [layer [dict get {n nmos p pmos} $type]]} { return $bbox }
+    set space [rule diff.space]
+    set implant [grown [bounds $gates] [rule lvt.gate_space_along_diff] [rule lvt.gate_space]]
+    bounds [list $implant [grown $diffusion $space $space]]
 }
 
 # Heights above the row's origin: the gate pads clear the tallest diffusion and its columns, the gate tracks

@@ -40,8 +40,8 @@ signoff is the project's sign-off. Its last line gives the verdict, and only SIG
 |---|---|---|---|
 | `vanq::kit NAME` | selects a kit table from kits/ | sky130 or sg13g2 | the kit |
 | `vanq::rule NAME` | nothing | a rule of the kit table, such as poly.space | its value in um |
-| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin | bbox and terminals G, D, S |
-| `vanq::pair NAME` | a matched pair with a common source, mirrored about a dummy at its centre, with dummies at both ends | -type, -w, -l, -fingers per device (even), -dummies at each end, -origin | bbox, terminals GA, GB, DA, DB, S, and the gate nets and centres in drawn order |
+| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin, -threshold standard or low | bbox, keepout (a box other gates and diffusion stay out of), model and terminals G, D, S |
+| `vanq::pair NAME` | a matched pair with a common source, mirrored about a dummy at its centre, with dummies at both ends | -type, -w, -l, -fingers per device (even), -dummies at each end, -origin, -threshold | bbox, keepout, model, terminals GA, GB, DA, DB, S, and the gate nets and centres in drawn order |
 | `vanq::ring NAME` | a closed tap ring, contacted and strapped in metal 1; an n ring sits in an n-well that covers all it encloses | -type n or p, -enclose {x0 y0 x1 y1} or -around RESULT | bbox, inner box, well for an n ring, terminals bottom, top, left, right |
 | `vanq::starved NAME` | a current-starved inverter: a PMOS row of starving and inverter devices in series over an NMOS row, IN and OUT joined beside the rows, the PMOS row in an n-well | -starve p, n or both, -starve_p, -up, -down, -starve_n each {w l ?fingers?}, -origin | bbox, well, terminals IN, OUT, VP, VN, VDD, VSS, and both rows |
 | `vanq::moscap NAME` | a MOS capacitor in fingers, source and drain joined as one plate; a PMOS capacitor carries a strapped n tap on that plate and an n-well | -type, -w, -l, -fingers, -origin | bbox, well for PMOS, terminals G and SD |
@@ -62,6 +62,8 @@ A pair draws each half as pairs of fingers around a shared drain, and mirrors it
 Where the count is 2 mod 4, A's drains lie at both ends and B's on either side of the centre dummy. Where it is a multiple of 4, the source lies there. The centre dummy takes the net of the diffusion on both its sides on its gate, so it draws no current. An odd count is refused.
 
 Every number a primitive uses comes from the kit table, where each rule carries the kit's own rule name (poly.1a, Gat.a). A missing rule, an unknown kit, and a device narrower or shorter than the kit allows are errors that name the kit and the rule. Terminals are metal 2 straps for devices and metal 1 sides for rings, given as {x0 y0 x1 y1} in um. Devices and pairs draw no well, so a PMOS device goes inside an n ring, whose well covers it. The starved inverter and the PMOS capacitor draw their own wells, and an n rail placed against one joins it. doc/primitives.md describes the stack, the capacitor and the rail, and gives their characterisation.
+
+With -threshold low an NMOS is drawn as nfet_01v8_lvt on sky130, for which Magic writes the LVT implant, and as the same sg13_lv_nmos as a standard device on SG13G2. The keepout of an LVT device covers its gates grown by the implant's spacings to other gates and its diffusion grown by the diffusion spacing, so a neighbour placed outside it shares no diffusion. Where the kit draws no implant the keepout is the bounding box, and a PMOS has no low threshold.
 
 The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS and extraction: prim_pair_n (NMOS pair inside a p+ ring), prim_pair_p (PMOS pair inside an n+ ring and its n-well, inside a p+ ring) prim_device_min (one NMOS at the narrowest contacted width of the kit and its shortest length, inside a p+ ring), prim_starved (the pixel's M5 over M6 and M7 below at the sizes of its size table, with an n rail for the well, inside a p+ ring), prim_moscap_p (the pixel's M8 with its n tap, inside a p+ ring), prim_moscap_n (two NMOS fingers, inside a p+ ring) and prim_rail (an NMOS between a VSS rail and a strapped VDD rail).
 
