@@ -1,6 +1,6 @@
 KITS := sky130 sg13g2
 KIT ?= $(KITS)
-CELLS := prim_pair_n prim_pair_p prim_device_min prim_starved prim_moscap_n prim_moscap_p prim_rail
+CELLS := prim_pair_n prim_pair_p prim_device_min prim_device_lvt prim_starved prim_moscap_n prim_moscap_p prim_rail
 TCLSH ?= tclsh
 LIBRARY := $(wildcard vanq/*.tcl)
 

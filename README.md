@@ -65,7 +65,7 @@ Every number a primitive uses comes from the kit table, where each rule carries 
 
 With -threshold low an NMOS is drawn as nfet_01v8_lvt on sky130, for which Magic writes the LVT implant, and as the same sg13_lv_nmos as a standard device on SG13G2. The keepout of an LVT device covers its gates grown by the implant's spacings to other gates and its diffusion grown by the diffusion spacing, so a neighbour placed outside it shares no diffusion. Where the kit draws no implant the keepout is the bounding box, and a PMOS has no low threshold.
 
-The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS and extraction: prim_pair_n (NMOS pair inside a p+ ring), prim_pair_p (PMOS pair inside an n+ ring and its n-well, inside a p+ ring) prim_device_min (one NMOS at the narrowest contacted width of the kit and its shortest length, inside a p+ ring), prim_starved (the pixel's M5 over M6 and M7 below at the sizes of its size table, with an n rail for the well, inside a p+ ring), prim_moscap_p (the pixel's M8 with its n tap, inside a p+ ring), prim_moscap_n (two NMOS fingers, inside a p+ ring) and prim_rail (an NMOS between a VSS rail and a strapped VDD rail).
+The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS and extraction: prim_pair_n (NMOS pair inside a p+ ring), prim_pair_p (PMOS pair inside an n+ ring and its n-well, inside a p+ ring) prim_device_min (one NMOS at the narrowest contacted width of the kit and its shortest length, inside a p+ ring), prim_device_lvt (two fingers of a low-threshold NMOS, inside a p+ ring), prim_starved (the pixel's M5 over M6 and M7 below at the sizes of its size table, with an n rail for the well, inside a p+ ring), prim_moscap_p (the pixel's M8 with its n tap, inside a p+ ring), prim_moscap_n (two NMOS fingers, inside a p+ ring) and prim_rail (an NMOS between a VSS rail and a strapped VDD rail).
 
 ## Pixel
 
