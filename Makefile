@@ -1,16 +1,18 @@
 KITS := sky130 sg13g2
 KIT ?= $(KITS)
 CELLS := prim_pair_n prim_pair_p prim_device_min prim_device_lvt prim_starved prim_moscap_n prim_moscap_p prim_rail
+# Kits whose pixel is drawn
+PIXEL_KITS := sky130
 TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-PIXEL_KITS :=
 LIBRARY := $(wildcard vanq/*.tcl)
 
 .PHONY: all layouts test check check-ring signoff characterise sizing compare sweep primitives steps clean
 
 all: layouts
 
-layouts: $(foreach kit,$(KIT),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds))
+layouts: $(foreach kit,$(KIT),$(foreach cell,$(CELLS),build/$(kit)/$(cell).gds)) \
+	$(foreach kit,$(filter $(PIXEL_KITS),$(KIT)),build/$(kit)/aqr_pixel.gds)
 
 define kit_rules
 build/$(1)/%.gds: cells/%/layout.tcl $(LIBRARY) kits/$(1).tcl tools/build.tcl cells/aqr_pixel/sizes_$(1).tcl sizing/tables.tcl

@@ -11,14 +11,17 @@ listed here with its fix in the design and the run that covers it.
 The pixel schematic is built on both kits, with the SPAD model and its
 tests, the hand sizing and the benches quench, recharge, deadtime, deadmc,
 energy, leak and modes, which signoff runs on the schematic at every
-corner. The pixel layout is not drawn yet, so the binding and own rows are
-held by their pending rows until the layout exists, and the faults, the
-views, the jitter bench and the datasheets are not built. The layout library (vanq::kit,
-vanq::rule, vanq::device, vanq::pair, vanq::ring, vanq::starved,
-vanq::moscap, vanq::rail, vanq::wire and vanq::via) and the kit tables of
-sky130 and SG13G2 are built, with seven showcase cells per kit
-(prim_pair_n, prim_pair_p, prim_device_min, prim_starved, prim_moscap_n,
-prim_moscap_p and prim_rail) that pass DRC, LVS and extraction. A covering
+corner. The pixel layout is drawn on sky130 and passes DRC, LVS and
+extraction, so the sky130 rows run on its extracted netlist, and the rows
+that miss there are held by their pending rows. The SG13G2 layout, the
+faults of the circuit, the views, the jitter bench and the datasheets are
+not built. The layout library (vanq::kit, vanq::rule, vanq::device with its
+threshold option, vanq::pair, vanq::ring, vanq::starved, vanq::moscap,
+vanq::rail, vanq::wire and vanq::via), the kit tables of sky130 and SG13G2
+and the ring check (tools/ring_check.py) are built, with eight showcase
+cells per kit (prim_pair_n, prim_pair_p, prim_device_min, prim_device_lvt,
+prim_starved, prim_moscap_n, prim_moscap_p and prim_rail) that pass DRC,
+LVS and extraction. A covering
 run that is not built yet is held by the pending row named beside it. Where
 a row is named for sky130 only, the ``aqr_sg13g2`` row of the same name
 holds the SG13G2 case.
@@ -114,8 +117,10 @@ Plan review
        under both names. The nwell_space patch must break the rule that
        applies to the wells it moves, and it is seen to fail DRC before
        its fault entry is added.
-     - The fault nwell_space against DRC on both kits. Not built, held in
-       ``vanq:fault:sky130:nwell_space`` and
+     - The fault nwell_space against DRC. Built on sky130: the patch
+       leaves the starved inverter's well apart from the well above it,
+       1.21 um away, and signoff's DRC fails on nwell.2a in both KLayout
+       and Magic. Not built on SG13G2, held in
        ``vanq:fault:sg13g2:nwell_space``.
    * - 7
      - M4 of 1.5 um on SG13G2 gives a faulted device of 0.15 um, too
@@ -386,11 +391,13 @@ were checked by reading the code. No limit changed.
        rules in the kit table (on SG13G2 the option maps to the same
        sg13_lv_nmos), a test that builds one LVT device through DRC and
        LVS, and Inv1's NMOS placed as an island of its own.
-     - Not built. The kit tables name the device (nmos_lvt) and the
-       schematics use it, but the kit tables have no LVT layer or lvtn
-       rules and vanq::device takes only n and p. No pending row names the
-       library part. The pixel's LVS on sky130 waits in
-       ``vanq:layout:sky130:aqr_pixel``.
+     - Built. vanq::device and vanq::pair take -threshold low, the sky130
+       table holds the layer nfetlvt and lvt.gate_space (0.36 um) and
+       lvt.gate_space_along_diff (0.415 um), and the device result gives a
+       keepout box. tests/threshold.test and the showcase cell
+       prim_device_lvt on both kits cover the library, and the sky130 pixel
+       places Inv1's NMOS as an island outside whose keepout no device
+       stands and passes LVS.
    * - L10
      - The kit's KLayout LVS script reads a schematic of X-prefixed
        subcircuit calls (the style of the SG13G2 schematics) as an empty

@@ -326,3 +326,21 @@ test measure-error {an error inside measure reaches the caller and draws nothing
 } -result {1 1}
 
 cleanupTests
+
+# COLUMNS
+foreach kit {sky130 sg13g2} {
+    test columns-device-$kit {a device gives the x of each contact column by its region net} -setup {vanq::kit $kit} -body {
+        set device [vanq::device m4 -type n -w 1.0 -l 0.5 -fingers 2]
+        set cuts [lsort -real [lmap box [boxes ndiff_contact] { expr {([lindex $box 0] + [lindex $box 2]) / 2.0} }]]
+        set columns [dict get $device columns]
+        set same [expr {[llength $cuts] == 3}]
+        foreach x [lsort -real [concat {*}[dict values $columns]]] cut $cuts { set same [expr {$same && [near $x $cut]}] }
+        list [lsort [dict keys $columns]] $same [near [lindex [dict get $columns D] 0] [lindex $cuts 1]]
+    } -result {{D S} 1 1}
+
+    test columns-open-$kit {the inner node of a stack has no column} -setup {vanq::kit $kit} -body {
+        lassign [dict get $pixel $kit] m5 m6 m7
+        set stack [vanq::starved stack -starve p -starve_p $m5 -up $m6 -down $m7]
+        lsort [dict keys [dict get $stack rows p columns]]
+    } -result {OUT VDD}
+}

@@ -59,10 +59,15 @@ proc vanq::row {name opt gates regions} {
     set m1_half [row_metal_half]
     row_dummies $name $oy $gates $regions $centres $gate_centres $widths [dict get $levels pad_bottom] [dict get $levels pad_top] $m1_half
 
+    set columns [dict create]
+    foreach x $centres net [lindex $nets 1] {
+        if {$net ne ""} { dict lappend columns $net [format %.4f $x] }
+    }
     set bbox [bounds [since $mark]]
     dict create name $name type $type model [entry devices $channel device] bbox $bbox \
         keepout [row_keepout $type $channel $channels $diffusion $bbox] terminals $terminals diffusion $diffusion \
-        pitch [format %.4f [on_grid $pitch]] gates $gates gate_centres [lmap x $gate_centres { format %.4f $x }]
+        pitch [format %.4f [on_grid $pitch]] gates $gates gate_centres [lmap x $gate_centres { format %.4f $x }] \
+        columns $columns
 }
 
 # Other gates and diffusion stay out of the keepout. Around a channel with an implant of its own it is the gates

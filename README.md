@@ -7,7 +7,7 @@ Vanq is a Tcl library of Magic layout primitives with one API over two open PDKs
     set pair [vanq::pair pair_in -type n -w 2.0 -l 0.5 -fingers 2 -dummies 1]
     set ring [vanq::ring ring_px -type p -around $pair]
 
-The library will carry a compact active quenching and recharge (AQR) pixel for SPADs, drawn whole from the primitives on both kits. The pixel's schematic is built and its layout is not yet; signoff/pending lists what is still open.
+The library carries a compact active quenching and recharge (AQR) pixel for SPADs, drawn whole from the primitives. Its schematic is built on both kits and its layout on sky130; the SG13G2 layout and every row not yet met after extraction stand in signoff/pending.
 
 ## Commands
 
@@ -51,7 +51,7 @@ signoff is the project's sign-off. Its last line gives the verdict, and only SIG
 |---|---|---|---|
 | `vanq::kit NAME` | selects a kit table from kits/ | sky130 or sg13g2 | the kit |
 | `vanq::rule NAME` | nothing | a rule of the kit table, such as poly.space | its value in um |
-| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin, -threshold standard or low | bbox, keepout (a box other gates and diffusion stay out of), model and terminals G, D, S |
+| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin, -threshold standard or low | bbox, keepout (a box other gates and diffusion stay out of), model, terminals G, D, S and the x of each contact column by net (columns) |
 | `vanq::pair NAME` | a matched pair with a common source, mirrored about a dummy at its centre, with dummies at both ends | -type, -w, -l, -fingers per device (even), -dummies at each end, -origin, -threshold | bbox, keepout, model, terminals GA, GB, DA, DB, S, and the gate nets and centres in drawn order |
 | `vanq::ring NAME` | a closed tap ring, contacted and strapped in metal 1; an n ring sits in an n-well that covers all it encloses | -type n or p, -enclose {x0 y0 x1 y1} or -around RESULT | bbox, inner box, well for an n ring, terminals bottom, top, left, right |
 | `vanq::starved NAME` | a current-starved inverter: a PMOS row of starving and inverter devices in series over an NMOS row, IN and OUT joined beside the rows, the PMOS row in an n-well | -starve p, n or both, -starve_p, -up, -down, -starve_n each {w l ?fingers?}, -origin | bbox, well, terminals IN, OUT, VP, VN, VDD, VSS, and both rows |
@@ -86,6 +86,7 @@ The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS 
 | sizes, held to the schematics by tests/pixel.test | cells/aqr_pixel/sizes_KIT.tcl |
 | SPAD macromodel, subcircuit spad with pins anode and cathode | models/spad_KIT.spice |
 | testbenches quench, recharge, deadtime, deadmc, energy, leak and modes, run by signoff | benches/*.sp and benches/modes.tcl, with bias currents and the VHOLD replica in benches/KIT/settings.spice |
+| layout on sky130, placed and routed from the primitives, with its floorplan, area and extracted loads in doc/layout.md | cells/aqr_pixel/layout.tcl |
 | raw-file reader and the post scripts of the deadtime and quench benches, which measure OUT again from the raw file | tools/raw.tcl, tools/post.tcl, tools/dead_raw.tcl, tools/quench_raw.tcl |
 | device characterisation, hand sizing, the dead-time comparison and the sweep over the bias current | sizing/, doc/sizing.md |
 
