@@ -51,7 +51,7 @@ From the build log of `make build/sky130/aqr_pixel.gds` (the layout script print
 | gates: Inv2, Inv3, Nand1 | 21.1 | 4.2 % |
 | channels, lanes, wells and spaces | 356.8 | 70.7 % |
 
-Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 from its own box, which is slightly larger (see the run below).
+Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 515.9 um2 (the run below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (22.21 + 0.25) x (22.72 + 0.25) = 515.9 um2 by hand.
 
 ## Extracted loads
 
@@ -69,3 +69,44 @@ The wiring capacitance of each net in the extracted netlist (`signoff extract`),
 | VHOLD | 3.3 |
 
 These are two to four times the loads of finding L8 of the design review, which already moved the dead time at I_30 by 5 %.
+
+## Rows on the extracted netlist
+
+The worst figure of each row from `signoff run signoff/aqr_sky130.toml` on 2026-12-24 at commit 0f20231, on the extracted netlist with the bias currents of the schematic, beside the schematic's worst figure from the margin table of doc/sizing.md:
+
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| quench_time | at most 300 ps | 188.2 ps | 244.0 ps, slow_cold, Ve 1.0 |
+| recharge_time | at most 600 ps | 366.8 ps | 512.3 ps, slow_cold, Ve 0.9 |
+| dead_time_min | at most 10 ns | 7.50 ns | 11.9 ns, slow_cold, Ve 0.9, missed |
+| dead_time_max | at least 300 ns | 445.1 ns | 500.0 ns, fast_hot, Ve 0.9 |
+| dead_time_spread | at most 3 ns | 1.74 ns | 10.5 ns, tt, missed |
+| energy_per_event | at most 5 pJ | 2.02 pJ | 2.91 pJ, fast_hot, Ve 0.9 |
+| energy_per_event_long | at most 5 pJ | 2.08 pJ | 3.00 pJ, fast_hot, Ve 0.9 |
+| cell_area | at most 600 um2 | | 515.9 um2 |
+| quench_agreement | at most 50 % | 5.0 % | 47.3 %, slow_cold, Ve 0.9 |
+| no_stuck | at most 0 | 0 | 1 at slow_cold and slow_hot, missed |
+| late_quench | at most 300 ps | 255.5 ps | no case ran at slow_cold and slow_hot, 318.3 ps at tt, missed |
+| quench_time_rs | at most 300 ps | 265.0 ps | no event at slow_cold, 2 kohm, Ve 0.9, missed |
+| recharge_time_rs | at most 600 ps | 366.9 ps | no event at slow_cold, 2 kohm, Ve 0.9, missed |
+| quench_agreement_rs | at most 50 % | 65.7 %, missed | 70.0 %, slow_hot, 2 kohm, Ve 0.9, missed |
+| quench_time_detect | at most 1000 ps | 918.9 ps | no event at slow_cold, 2 kohm, Ve 0.9, missed |
+| quench_time_detect_raw | at most 1 ps | 0.0049 ps | 0.005 ps |
+| static_current (stretch) | at most 50 nA | 278.5 nA, missed | 279.8 nA, missed |
+| dead_time_5ns (stretch) | at most 5 ns | 7.50 ns, missed | 11.9 ns, missed |
+| dead_time_500ns (stretch) | at least 500 ns | 445.1 ns, missed | 500.04 ns, fast_hot |
+
+The dead times grow with the load on DLY, so the bias currents no longer give 30, 40 and 300 ns at tt, and dead_time_spread counts the offset of the dead time at I_30 (finding L8). The sweep has to run again on the extracted netlist. The other misses come from the wiring loads above. VHOLD at VSS no longer holds the shortest dead time within 10 ns at the slow corners, where SENSE returns through Inv1's PMOS of 0.42/0.5 um against 19.7 fF of wiring and DLYB falls through Inv3's long NMOS. The extra load on A and SENSE also slows the loop, so at 2 kohm and slow_cold the SPAD releases itself before Inv1 trips (finding L15). dead_time_max met its stretch row by 0.04 ns at fast_hot, a result of the longer dead time at the same current. Each miss stays in signoff/pending with its extracted figure.
+
+signoff took 623 s of wall time and 4150 s of CPU time for this run on 8 cores. The extracted netlist holds 552 resistors, 281 of them on VSS and 187 on VDD, in the ring and the rails, and the modes bench on it took 390.7 s for 161 cases at tt and Ve 0.9 V (2.4 s a case), against 75.1 s for 100 cases on the schematic (`signoff sim ... modes --schematic --corner tt --at ve=0.9`).
+
+## Ring and faults
+
+tools/ring_check.py passes on the pixel (`make check-ring KIT=sky130`): one closed p tap ring under metal 1, with every device, well and shape of the cell in its hole of 482.4 um2. Each NMOS source drops on metal 1 into the ring's bottom side and stops inside its metal.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| nwell_space | tests/faults/sky130/nwell_space.patch: the starved inverter's well no longer joins the well above it, and M8 moves 0.1 um down, so the two wells stand 1.21 um apart | drc: nwell.2a in KLayout and in Magic, and nwell.4 in Magic (the lone well has no tap) |
+| ring_deleted | tests/faults/sky130/ring_deleted.patch: the ring, the VSS drops and the VSS label removed from the layout script | make check-ring KIT=sky130: no closed loop of p tap strapped in metal 1 |
+
+Both were built once on a copy and seen to fail their check before their [[fault]] entries were added, and signoff's faults check passes both in the run above.
