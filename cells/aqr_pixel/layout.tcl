@@ -18,6 +18,8 @@ set nets {
     m3 {D VA G SENSE S VDD}
     m10 {D DLY G SENSE S Z}
     m9 {D Z G DLYB S VDD}
+    m12 {D U G DLYB S VDD}
+    m13 {D SENSE G VA S U}
     inv2_p {D OUT G SENSE S VDD}
     inv3_p {D DLYB G DLY S VDD}
     nand1_pa {D RESET G DLYB S VDD}
@@ -27,7 +29,7 @@ set nets {
 # Left to right. A list of nets is a gap holding one link lane for each, from the channel below the band to
 # the one above it.
 set n_band {m2 m1 {VA} m11 {SENSE} m4 nand1_nb {RESET} nand1_na inv3_n {DLYB} inv2_n {OUT}}
-set p_band {inv1_p {VA VDD} m3 nand1_pb {SENSE RSTN} inv2_p m9 nand1_pa {DLYB} m10 {DLY} inv3_p}
+set p_band {inv1_p {VA VDD} m3 nand1_pb {SENSE RSTN} inv2_p m9 m12 m13 nand1_pa {DLYB} m10 {DLY} inv3_p}
 
 # MEASURES
 set via [vanq::rule via1.size]

@@ -15,6 +15,11 @@ device m8 pmos 3.0 3.0
 device m9 pmos 2.0 0.15
 device m10 pmos 2.0 0.15
 
+# RESET PULL-UP ON SENSE
+# On while DLYB is low and A has fallen, so SENSE rises at the end of the dead time without a stronger Inv1 PMOS.
+device m12 pmos 1.0 0.15
+device m13 pmos 1.0 0.15
+
 # GATES
 device inv1_p pmos 0.42 0.5
 device inv1_n nmos_lvt 14.0 0.15 2

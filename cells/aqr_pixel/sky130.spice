@@ -19,6 +19,11 @@ XM8 VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=3.0 nf=1 ad=0.795 as=0.795 p
 XM9 Z DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
 XM10 DLY SENSE Z VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
 
+* RESET PULL-UP ON SENSE
+* On while DLYB is low and A has fallen below VDD less a PMOS threshold; at rest DLYB holds it off.
+XM12 U DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XM13 SENSE VA U VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+
 * INV1, SENSE = NOT A
 XINV1_P SENSE VA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 XINV1_N SENSE VA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.0 l=0.15 nf=2 ad=1.96 as=3.71 pd=14.56 ps=29.06
