@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 LIBRARY := $(wildcard vanq/*.tcl)
 
-.PHONY: all layouts test check check-ring signoff characterise sizing compare sweep primitives steps clean
+.PHONY: all layouts extract test check check-ring signoff characterise sizing compare sweep primitives steps clean
 
 all: layouts
 
@@ -20,7 +20,11 @@ build/$(1)/%.gds: cells/%/layout.tcl $(LIBRARY) kits/$(1).tcl tools/build.tcl ce
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))
 
-test:
+# The settings test and the sweep read the netlist that signoff extracts from each drawn pixel.
+extract: $(foreach kit,$(PIXEL_KITS),build/$(kit)/aqr_pixel.gds)
+	@for kit in $(PIXEL_KITS); do signoff extract signoff/aqr_$$kit.toml aqr_pixel || exit 1; done
+
+test: extract
 	$(TCLSH) tests/all.tcl
 
 check-ring: $(foreach kit,$(KIT),build/$(kit)/aqr_pixel.gds)
@@ -40,7 +44,7 @@ sizing:
 compare:
 	$(TCLSH) sizing/compare.tcl $(KIT) --write
 
-sweep:
+sweep: extract
 	$(TCLSH) sizing/sweep.tcl $(KIT) --write
 
 primitives:

@@ -28,6 +28,8 @@ namespace eval steps {
         {sky130 deadtime fast_hot {ve=1.0} dead_max_ns}
         {sky130 deadmc tt {} dead_ns}
         {sky130 deadmc tt {} width_ns}
+        {sky130 settings tt {} dead_30_ns}
+        {sky130 settings tt {} dead_300_ns}
         {sky130 energy fast_hot {ve=0.9} event_pj}
         {sky130 energy fast_hot {ve=0.9} event_long_pj}
         {sky130 leak fast_hot {} static_na}
@@ -56,12 +58,13 @@ namespace eval steps {
         recharge {fired}
         deadtime {fired_min fired_max}
         deadmc {fired}
+        settings {fired_30 fired_40 fired_300}
         energy {fired fired_long}
         leak {fired}
         modes {stuck}
     }
     variable silent {leak}           ;# the trigger lies beyond the run, so it never fires
-    variable slowest {modes deadtime energy recharge deadmc leak quench}
+    variable slowest {modes deadtime energy recharge settings deadmc leak quench}
 }
 
 proc steps::relative {file {root ""}} {

@@ -5,11 +5,11 @@
 .param ve=0.9
 
 * BIAS CURRENTS INTO THE REPLICA
-* Set by sizing/sweep.tcl (make sweep) from the dead times at tt.
-.param i_30=27.3u
-.param i_40=19.8u
-.param i_300=2.42u
-.param i_hold_min=1.2u
+* Set by sizing/sweep.tcl (make sweep) from the dead times at tt, on the extracted netlist of the layout.
+.param i_30=34.93u
+.param i_40=25.17u
+.param i_300=2.926u
+.param i_hold_min=1.072u
 
 * WINDOWS
 .param window_min=12n

@@ -192,6 +192,14 @@ proc stack {nets bottom} {
     list $heights [vanq::up [vanq::most [expr {$y + $space}] [expr {$last + $landing + [vanq::rule m1.space]}]]]
 }
 
+# Wire drawn for each net, in um of metal 1 and metal 2, for the build log.
+set lengths [dict create]
+proc measured {net layer length} {
+    global lengths
+    if {![dict exists $lengths $net $layer]} { dict set lengths $net $layer 0.0 }
+    dict set lengths $net $layer [expr {[dict get $lengths $net $layer] + abs($length)}]
+}
+
 # Risers, vias and one bus a net, each bus reaching out to any x given for it in reach. Returns the buses.
 proc route {heights list {reach {}}} {
     global riser clear track
@@ -201,7 +209,10 @@ proc route {heights list {reach {}}} {
         lassign $pin net x side start
         dict lappend spans $net $x
         set y [dict get $heights $net]
-        if {$start ne ""} { vanq::wire m1 [list $x $start $x $y] -width $riser }
+        if {$start ne ""} {
+            vanq::wire m1 [list $x $start $x $y] -width $riser
+            measured $net m1 [expr {$y - $start}]
+        }
         # Two risers of one net too close for two vias share the first via.
         set near ""
         foreach other $vias {
@@ -223,6 +234,7 @@ proc route {heights list {reach {}}} {
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
         dict set buses $net [vanq::bounds [vanq::wire m2 [list $left $y $right $y] -width $track]]
+        measured $net m2 [expr {$right - $left}]
     }
     return $buses
 }
@@ -234,6 +246,7 @@ proc link_wires {heights} {
         lassign $link net x below above
         if {$above eq "rail"} { continue }
         vanq::wire m1 [list $x [dict get $heights $below $net] $x [dict get $heights $above $net]] -width $riser
+        measured $net m1 [expr {[dict get $heights $above $net] - [dict get $heights $below $net]}]
     }
 }
 
@@ -387,7 +400,16 @@ foreach {group names} {
     sense_and_quench {m1 m2 m3 m4 m11 inv1_n inv1_p}
     starved_inverter_and_m8 {starved m8}
     pull_up {m9 m10}
+    sense_pull_up {m12 m13}
     gates {inv2_n inv2_p inv3_n inv3_p nand1_na nand1_nb nand1_pa nand1_pb}
 } {
     puts [format "area %s %.1f um2" $group [tcl::mathop::+ {*}[lmap name $names { area [dict get $devices $name] }]]]
+}
+
+# WIRE
+# Risers, links and buses of each net, without the tracks inside the devices.
+foreach net [lsort [dict keys $lengths]] {
+    set m1 [expr {[dict exists $lengths $net m1] ? [dict get $lengths $net m1] : 0.0}]
+    set m2 [expr {[dict exists $lengths $net m2] ? [dict get $lengths $net m2] : 0.0}]
+    puts [format "wire %s m1 %.2f um m2 %.2f um" $net $m1 $m2]
 }

@@ -186,7 +186,7 @@ Equation (3) is used as published, with C_M8 at VDD/2. It treats M5 as a resisto
 
 The refined model integrates C(V)/I(V) for DLY from VSS to the Inv3 trip. C(V) is the measured M8 curve plus the Inv3 gates, the drains of M6, M7 and M10 and 2 fF of wiring. I(V) is M5 in saturation with channel-length modulation, or in triode once its drop falls below the overdrive, with the drop of M6 taken off. Through the replica, M5 carries a sixteenth of I_HOLD, scaled by channel-length modulation. Three Inv1 delays and the recharge time are added for Inv3, Nand1, RESET and the return of SENSE.
 
-Node A is the SPAD junction, the gate and drain of M1, the drains of M3, M4 and M11, the Inv1 gates and 5 fF of wiring. Quench is charge over current: the avalanche charges node A until its current falls to the latch current, with the M1 and M2 sink until Inv1 trips and M3's current once the Inv1 delay has passed. Recharge is M4 against M3 down to the Inv1 trip, one Inv1 delay, then M4 alone down to a tenth of the swing.
+Node A is the SPAD junction, the gate and drain of M1, the drains of M3, M4 and M11, the Inv1 gates, the gate of M13 where the pixel has the reset pull-up on SENSE (sky130), and 5 fF of wiring. Quench is charge over current: the avalanche charges node A until its current falls to the latch current, with the M1 and M2 sink until Inv1 trips and M3's current once the Inv1 delay has passed. Recharge is M4 against M3 down to the Inv1 trip, one Inv1 delay, then M4 alone down to a tenth of the swing.
 
 The three conditions are checked by sizing/sizing.tcl and printed below: M4 at least ten times the narrowest contacted width, (I_M3 + Ve / R_S) times the on-resistance of M4 below the Inv1 trip at slow_cold and Ve = 1.0 V, and the Inv3 and Nand1 crowbar at most 0.6 pJ at tt for a 300 ns event. The Nand1 share takes its greatest supply current over the time DLYB takes to fall through Inv3's NMOS.
 
@@ -514,58 +514,64 @@ make sweep (sizing/sweep.tcl, outside CI) runs the pixel schematic at every corn
 
 <!-- sweep sky130: made by tclsh sizing/sweep.tcl sky130 --write -->
 
-Against the bias current into the replica at Ve = 0.9 V, from `tclsh sizing/sweep.tcl sky130`:
+Against the bias current into the replica at Ve = 0.9 V, on the extracted netlist of the layout, from `tclsh sizing/sweep.tcl sky130`:
 
 Dead time, ns:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 718.8 | 643.8 | 626.7 | 799.9 | 500.4 |
-| 1.5 | 481.0 | 433.6 | 421.3 | 534.7 | 378.0 |
-| 2.0 | 362.0 | 328.2 | 318.3 | 401.9 | 304.2 |
-| 3.0 | 243.0 | 222.0 | 214.9 | 269.0 | 219.3 |
-| 5.0 | 147.5 | 136.5 | 131.8 | 162.6 | 141.6 |
-| 10.0 | 75.8 | 71.2 | 69.0 | 82.6 | 76.0 |
-| 20.0 | 39.7 | 38.2 | 37.1 | 42.5 | 40.3 |
-| 30.0 | 27.6 | 27.0 | 26.4 | 29.1 | 27.9 |
-| 50.0 | 17.8 | 17.9 | 17.6 | 18.4 | 17.8 |
+| 0.5 | 1695.2 | 1588.2 | 1446.0 | 1869.8 | 845.5 |
+| 0.7 | 1217.0 | 1144.4 | 1043.1 | 1342.0 | 708.2 |
+| 1.0 | 856.8 | 809.8 | 738.2 | 943.9 | 570.6 |
+| 1.5 | 575.6 | 547.5 | 499.1 | 632.8 | 432.3 |
+| 2.0 | 434.5 | 415.3 | 378.6 | 476.8 | 348.8 |
+| 3.0 | 292.8 | 281.8 | 257.2 | 320.2 | 252.6 |
+| 5.0 | 178.9 | 173.5 | 158.9 | 194.3 | 164.1 |
+| 10.0 | 92.8 | 90.6 | 83.9 | 99.6 | 89.0 |
+| 20.0 | 49.1 | 48.1 | 45.3 | 51.9 | 47.8 |
+| 30.0 | 34.2 | 33.6 | 32.0 | 35.8 | 33.4 |
+| 50.0 | 22.0 | 21.8 | 21.1 | 22.7 | 21.4 |
 
 Recharge, ps:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 168 | 361 | 278 | 111 | 121 |
-| 1.5 | 160 | 351 | 265 | 102 | 118 |
-| 2.0 | 160 | 346 | 274 | 101 | 118 |
-| 3.0 | 171 | 327 | 270 | 101 | 111 |
-| 5.0 | 160 | 309 | 269 | 110 | 120 |
-| 10.0 | 169 | 263 | 265 | 101 | 116 |
-| 20.0 | 155 | 235 | 257 | 103 | 118 |
-| 30.0 | 152 | 219 | 245 | 100 | 116 |
-| 50.0 | 152 | 211 | 248 | 109 | 112 |
+| 0.5 | 277 | 530 | 428 | 189 | 191 |
+| 0.7 | 263 | 531 | 439 | 185 | 199 |
+| 1.0 | 265 | 528 | 424 | 179 | 194 |
+| 1.5 | 264 | 524 | 433 | 174 | 191 |
+| 2.0 | 266 | 516 | 433 | 184 | 195 |
+| 3.0 | 264 | 501 | 430 | 181 | 190 |
+| 5.0 | 275 | 475 | 423 | 189 | 198 |
+| 10.0 | 267 | 432 | 422 | 175 | 192 |
+| 20.0 | 264 | 388 | 408 | 181 | 198 |
+| 30.0 | 257 | 370 | 396 | 178 | 190 |
+| 50.0 | 251 | 344 | 397 | 177 | 194 |
 
 Energy per event, pJ:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1.0 | 1.77 | 1.31 | 1.46 | 2.28 | 2.13 |
-| 1.5 | 1.72 | 1.25 | 1.42 | 2.10 | 2.10 |
-| 2.0 | 1.70 | 1.31 | 1.43 | 2.02 | 2.09 |
-| 3.0 | 1.78 | 1.25 | 1.42 | 2.04 | 2.06 |
-| 5.0 | 1.67 | 1.38 | 1.42 | 2.04 | 2.12 |
-| 10.0 | 1.74 | 1.25 | 1.41 | 1.97 | 2.03 |
-| 20.0 | 1.66 | 1.34 | 1.37 | 1.87 | 2.03 |
-| 30.0 | 1.66 | 1.33 | 1.39 | 1.86 | 2.00 |
-| 50.0 | 1.63 | 1.36 | 1.41 | 2.00 | 2.00 |
+| 0.5 | 1.74 | 1.19 | 1.35 | 2.51 | 1.99 |
+| 0.7 | 1.66 | 1.17 | 1.30 | 2.32 | 2.00 |
+| 1.0 | 1.60 | 1.17 | 1.28 | 2.16 | 1.99 |
+| 1.5 | 1.56 | 1.13 | 1.24 | 2.05 | 1.99 |
+| 2.0 | 1.53 | 1.15 | 1.23 | 2.01 | 1.98 |
+| 3.0 | 1.50 | 1.14 | 1.22 | 1.94 | 1.97 |
+| 5.0 | 1.49 | 1.13 | 1.20 | 1.89 | 1.95 |
+| 10.0 | 1.47 | 1.11 | 1.19 | 1.82 | 1.92 |
+| 20.0 | 1.45 | 1.10 | 1.18 | 1.80 | 1.89 |
+| 30.0 | 1.43 | 1.10 | 1.18 | 1.77 | 1.87 |
+| 50.0 | 1.42 | 1.07 | 1.15 | 1.74 | 1.87 |
 
-The settings at tt, written into benches/sky130/settings.spice:
+The settings at tt, refined by the settings bench to within 0.2 % of their dead times, written into benches/sky130/settings.spice:
 
 | Setting | uA |
 |---|---|
-| I_30 | 27.3 |
-| I_40 | 19.8 |
-| I_300 | 2.42 |
-| I_HOLD_MIN | 1.2 |
+| I_30 | 34.9 |
+| I_40 | 25.2 |
+| I_300 | 2.93 |
+| I_HOLD_MIN | 1.07 |
 
 <!-- end of sweep sky130 -->
 
