@@ -28,7 +28,7 @@ test sweep-missing {a current of the sweep without a result fails} -body {
 } -returnCodes error -match glob -result {*key "tt 2e-6" not known*}
 
 # REFINEMENT
-proc case_text {name} { spice::slurp [file join $here cases $name] }
+proc case_text {name} { spice::slurp [file join $::here cases $name] }
 
 test sweep-bench-figures {the dead times of the settings bench's line at tt} -body {
     sweep::bench_figures [case_text settings_bench.txt] {dead_30_ns dead_40_ns dead_300_ns}
@@ -72,7 +72,8 @@ test sweep-slope-outside {a target that no two points bracket fails} -body {
 
 # NETLIST
 proc project {layout extracted} {
-    set root [makeDirectory project_[incr ::projects]]
+    set root [file join $::root build tests projects [incr ::projects]]
+    file delete -force $root
     foreach folder {signoff {cells aqr_pixel} {build sky130} {build extracted}} { file mkdir [file join $root {*}$folder] }
     spice::write [file join $root cells aqr_pixel sky130.spice] "* aqr_pixel\nXM1 A B C D sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
     spice::write [file join $root signoff aqr_sky130.toml] [expr {$layout ? "\[\[cell\]\]\nlayout = \"build/sky130/aqr_pixel.gds\"\n" : ""}]
@@ -100,9 +101,9 @@ test sweep-netlist-missing {a drawn kit without an extracted netlist fails} -bod
 } -returnCodes error -match glob -result {sweep: no */build/extracted/aqr_pixel.spice; run make extract}
 
 test sweep-netlist-stale {an extracted netlist older than the layout fails} -body {
-    set root [project 1 $drawn]
-    file mtime [file join $root build extracted aqr_pixel.spice] 500
-    sweep::netlist sky130 $root
+    set stale [project 1 $drawn]
+    file mtime [file join $stale build extracted aqr_pixel.spice] 500
+    sweep::netlist sky130 $stale
 } -returnCodes error -match glob -result {*is older than*}
 
 test sweep-netlist-other-kit {an extracted netlist of nokit's devices fails} -body {

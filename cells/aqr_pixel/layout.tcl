@@ -18,8 +18,8 @@ set nets {
     m3 {D VA G SENSE S VDD}
     m10 {D DLY G SENSE S Z}
     m9 {D Z G DLYB S VDD}
-    m12 {D U G DLYB S VDD}
-    m13 {D SENSE G VA S U}
+    m12 {D SENSE G DLYB S U}
+    m13 {D U G VA S VDD}
     inv2_p {D OUT G SENSE S VDD}
     inv3_p {D DLYB G DLY S VDD}
     nand1_pa {D RESET G DLYB S VDD}

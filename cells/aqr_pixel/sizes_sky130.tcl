@@ -8,7 +8,7 @@ device m11 nmos 0.42 1.0  ;# keeper of A at rest
 # STARVED INVERTER
 device m5 pmos 4.5 3.0
 device m6 pmos 0.42 0.15
-device m7 nmos 0.42 0.5
+device m7 nmos 0.42 0.15
 device m8 pmos 3.0 3.0
 
 # REGENERATIVE PULL-UP ON DLY
@@ -25,8 +25,8 @@ device inv1_p pmos 0.42 0.5
 device inv1_n nmos_lvt 14.0 0.15 2
 device inv2_p pmos 3.5 0.16
 device inv2_n nmos 0.5 0.15
-device inv3_p pmos 0.42 1.0
-device inv3_n nmos 0.42 1.0
+device inv3_p pmos 0.42 0.5
+device inv3_n nmos 0.42 0.5
 device nand1_p pmos 1.0 0.15
 device nand1_n nmos 1.0 0.15
 

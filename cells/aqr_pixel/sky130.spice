@@ -12,7 +12,7 @@ XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1
 * STARVED INVERTER
 XM5 Y VHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=3.0 nf=1 ad=1.193 as=1.193 pd=9.53 ps=9.53
 XM6 DLY SENSE Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
-XM7 DLY SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XM7 DLY SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 XM8 VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=3.0 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
 
 * REGENERATIVE PULL-UP ON DLY
@@ -20,9 +20,10 @@ XM9 Z DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=
 XM10 DLY SENSE Z VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
 
 * RESET PULL-UP ON SENSE
-* On while DLYB is low and A has fallen below VDD less a PMOS threshold; at rest DLYB holds it off.
-XM12 U DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
-XM13 SENSE VA U VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+* On while DLYB is low and A has fallen below VDD less a PMOS threshold; at rest DLYB holds it off. M13, gated by A,
+* sits at VDD, so its channel couples A to U and not to SENSE while A rises.
+XM12 SENSE DLYB U VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
+XM13 U VA VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 
 * INV1, SENSE = NOT A
 XINV1_P SENSE VA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
@@ -33,8 +34,8 @@ XINV2_P OUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.16 nf=1 ad=0.9275 as
 XINV2_N OUT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1325 as=0.1325 pd=1.53 ps=1.53
 
 * INV3, DLYB = NOT DLY
-XINV3_P DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
-XINV3_N DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XINV3_P DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XINV3_N DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 
 * NAND1, RESET = NOT (DLYB AND RSTN)
 XNAND1_PA RESET DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53

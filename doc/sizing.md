@@ -54,9 +54,10 @@ What the figures change:
 - M1 (1.0/0.3 on sky130, 0.5/0.26 on SG13G2) and M2 are drawn small, because they only hold node A at rest and every femtofarad of their gate and drain slows the quench.
 - The diode M1 cannot hold node A at VSS: it sinks almost nothing below its threshold, while M3 leaks 0.55 nA at tt and 113 nA at fast_hot into A on sky130. Without more, A drifted to 0.2 to 0.44 V at rest, and at fast_hot the pixel fired on its own every 250 ns. A keeper M11 (NMOS, 0.42/1.0 on sky130 and 0.30/1.0 on SG13G2, gate on SENSE) from A to VSS holds A within 5 mV of VSS over 20 us at fast_hot. It takes about 3 % of the avalanche current while SENSE is still high, which adds 20 to 30 ps to the quench at slow_cold. A longer keeper (L = 4 um) put 13 fF more on SENSE and lengthened the dead time at VSS by 0.5 ns.
 - DLY rises slowly through M5 and M6. Once Inv3 starts to switch, a regenerative pull-up snaps DLY to VDD: M9, gated by DLYB, in series with M10, gated by SENSE, from VDD to DLY. M10 opens as soon as SENSE rises, so M7 discharges DLY without a fight. With M9 and M10 at 0.42 um the snap took several nanoseconds at I_HOLD_MIN and slow_cold, RESET crossed VDD/2 with M4 barely on, and recharge reached 610 to 760 ps on SG13G2. On SG13G2 they are 4 um each. On sky130 they are 2 um, because M10's gate loads SENSE (SPAD series resistance, below); the slower snap lengthens recharge at slow_cold and Ve 0.9 V from 307 ps at 4 um to 367 ps, and 1 um gave 450 ps (recharge bench before the bias currents were set again).
-- Inv3 is long-channel (PMOS 0.42/1, NMOS 0.42/1 on sky130), which holds its crowbar during the slow ramp to 0.05 pJ on sky130 and 0.20 pJ on SG13G2 for a 300 ns event. A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
+- Inv3 is long-channel, which holds its crowbar during the slow ramp for a 300 ns event (the crowbar condition below). On sky130 it is 0.42/0.5 for both devices. At 0.42/1 the extracted pixel at slow_cold took 3.2 ns from DLY falling to DLYB rising, so RESET fell 12.1 ns after the trigger with VHOLD at VSS, past the 12 ns window of the modes bench's first event (Pixel layout, Design changes on the extracted netlist). A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
 - Inv2 drives the 100 fF on OUT, whose rise is the time stamp of the event. On sky130 its PMOS is 3.5/0.16 and its NMOS 0.5/0.15, on SG13G2 1.5 and 0.75 um. The sky130 PMOS went from 2 to 1 um when the series resistance was taken up to 2 kohm, and then to 3.5 um for quench_time_detect (Quench over the series resistance, below). Its length of 0.16 um cuts its off current at fast_hot by about 100 nA against 0.15 um.
-- M7 discharges DLY once SENSE rises. It is 0.42/0.5 on sky130, halved in length from 0.42/1 to take gate area off SENSE.
+- M7 discharges DLY once SENSE rises. It is 0.42/0.15 on sky130, down from 0.42/1 and 0.42/0.5, which takes gate area off SENSE and discharges DLY sooner at the end of the dead time.
+- On sky130 a reset pull-up on SENSE (M13, gated by A, from VDD in series with M12, gated by DLYB, to SENSE, 1.0/0.15 each) returns SENSE at the end of the dead time once A has fallen. Inv1's PMOS stays 0.42/0.5, so the trip that detects an avalanche stays low (Pixel layout, Design changes on the extracted netlist). At rest DLYB holds M12 off, and M13 sits at VDD so that its channel does not couple A to SENSE while A rises.
 - M8 is a PMOS capacitor with its gate on DLY and its source, drain and well at VDD.
 - The VHOLD replica in the benches is 16 copies of M5, so its own mismatch adds a sixteenth of M5's variance.
 
@@ -205,16 +206,18 @@ Sizes of sky130 (um), from cells/aqr_pixel/sizes_sky130.tcl, with sky130's VHOLD
 | m11 | nmos | 0.42 | 1.0 | 1 |
 | m5 | pmos | 4.5 | 3.0 | 1 |
 | m6 | pmos | 0.42 | 0.15 | 1 |
-| m7 | nmos | 0.42 | 0.5 | 1 |
+| m7 | nmos | 0.42 | 0.15 | 1 |
 | m8 | pmos | 3.0 | 3.0 | 1 |
 | m9 | pmos | 2.0 | 0.15 | 1 |
 | m10 | pmos | 2.0 | 0.15 | 1 |
+| m12 | pmos | 1.0 | 0.15 | 1 |
+| m13 | pmos | 1.0 | 0.15 | 1 |
 | inv1_p | pmos | 0.42 | 0.5 | 1 |
 | inv1_n | nmos_lvt | 14.0 | 0.15 | 2 |
 | inv2_p | pmos | 3.5 | 0.16 | 1 |
 | inv2_n | nmos | 0.5 | 0.15 | 1 |
-| inv3_p | pmos | 0.42 | 1.0 | 1 |
-| inv3_n | nmos | 0.42 | 1.0 | 1 |
+| inv3_p | pmos | 0.42 | 0.5 | 1 |
+| inv3_n | nmos | 0.42 | 0.5 | 1 |
 | nand1_p | pmos | 1.0 | 0.15 | 1 |
 | nand1_n | nmos | 1.0 | 0.15 | 1 |
 
@@ -229,52 +232,53 @@ Node A capacitance at tt (fF), from `tclsh sizing/report.tcl sky130`:
 | m4 | 4.3 |
 | m11 | 0.3 |
 | inv1 | 25.2 |
-| total | 72.2 |
+| m13 | 1.3 |
+| total | 73.5 |
 
 Bias currents into the replica at tt by the refined model, from `tclsh sizing/report.tcl sky130`:
 
 | Setting | Dead time, ns | I_HOLD, uA | VHOLD, V |
 |---|---|---|---|
-| I_30 | 30 | 26.725 | 0.606 |
-| I_40 | 40 | 20.026 | 0.634 |
-| I_300 | 300 | 2.662 | 0.776 |
-| I_HOLD_MIN | 600 | 1.331 | 0.817 |
+| I_30 | 30 | 26.635 | 0.607 |
+| I_40 | 40 | 19.958 | 0.634 |
+| I_300 | 300 | 2.654 | 0.776 |
+| I_HOLD_MIN | 600 | 1.326 | 0.817 |
 
 Hand figures at every corner, with the tt bias currents, from `tclsh sizing/report.tcl sky130`:
 
 | Corner | C_A, fF | Quench at Ve 0.9, ps | Quench at Ve 1.0, ps | Recharge, ps | Dead time at VSS, ns | Dead time at I_30, ns | Dead time at I_HOLD_MIN, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 72.2 | 92 | 90 | 59 | 1.76 | 30.0 | 600 |
-| slow_cold | 73.9 | 105 | 105 | 69 | 2.71 | 24.9 | 497 |
-| slow_hot | 75.0 | 101 | 101 | 84 | 2.51 | 26.6 | 530 |
-| fast_cold | 69.3 | 82 | 80 | 44 | 1.23 | 33.2 | 665 |
-| fast_hot | 70.1 | 79 | 77 | 52 | 1.32 | 34.0 | 680 |
+| tt | 73.5 | 93 | 91 | 60 | 1.75 | 30.0 | 600 |
+| slow_cold | 75.2 | 107 | 107 | 70 | 2.69 | 24.8 | 495 |
+| slow_hot | 76.2 | 103 | 103 | 85 | 2.52 | 26.8 | 535 |
+| fast_cold | 70.6 | 83 | 81 | 45 | 1.22 | 33.0 | 661 |
+| fast_hot | 71.4 | 80 | 78 | 53 | 1.31 | 34.0 | 681 |
 
 Dead time against VHOLD at tt, equation (3) as published and the refined model (strong inversion only), from `tclsh sizing/report.tcl sky130`:
 
 | VHOLD, V | Overdrive of M5, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 0.000 | 0.797 | 0.33 | 1.76 |
-| 0.102 | 0.695 | 0.38 | 2.29 |
-| 0.204 | 0.593 | 0.44 | 3.11 |
-| 0.306 | 0.491 | 0.54 | 4.51 |
-| 0.408 | 0.389 | 0.68 | 7.13 |
-| 0.510 | 0.287 | 0.92 | 13.03 |
-| 0.612 | 0.185 | 1.42 | 31.27 |
-| 0.715 | 0.083 | 3.17 | weak inversion |
+| 0.000 | 0.797 | 0.33 | 1.75 |
+| 0.102 | 0.695 | 0.38 | 2.28 |
+| 0.204 | 0.593 | 0.44 | 3.1 |
+| 0.306 | 0.491 | 0.54 | 4.49 |
+| 0.408 | 0.389 | 0.68 | 7.11 |
+| 0.510 | 0.287 | 0.92 | 13.0 |
+| 0.613 | 0.185 | 1.42 | 31.22 |
+| 0.715 | 0.083 | 3.18 | weak inversion |
 | 0.817 | -0.019 | off | weak inversion |
 
 Dead time against the bias current at tt, from `tclsh sizing/report.tcl sky130`:
 
 | I_HOLD, uA | VHOLD, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 1.0 | 0.833 | below threshold | 798.26 |
-| 2.0 | 0.793 | 57.77 | 399.29 |
-| 5.0 | 0.737 | 4.38 | 159.83 |
-| 10.0 | 0.691 | 2.46 | 79.99 |
-| 20.0 | 0.634 | 1.61 | 40.05 |
-| 50.0 | 0.535 | 1.00 | 16.08 |
-| 100.0 | 0.430 | 0.72 | 8.09 |
+| 1.0 | 0.833 | below threshold | 795.58 |
+| 2.0 | 0.793 | 57.77 | 397.95 |
+| 5.0 | 0.737 | 4.38 | 159.30 |
+| 10.0 | 0.691 | 2.46 | 79.72 |
+| 20.0 | 0.634 | 1.61 | 39.92 |
+| 50.0 | 0.535 | 1.00 | 16.03 |
+| 100.0 | 0.430 | 0.72 | 8.06 |
 
 Conditions, from `tclsh sizing/report.tcl sky130`:
 
@@ -282,7 +286,7 @@ Conditions, from `tclsh sizing/report.tcl sky130`:
 |---|---|---|---|
 | M4 width, um | 6.0 | at least 4.20 | met |
 | (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.197 | below the Inv1 trip, 0.516 | met |
-| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.042 | at most 0.6 | met |
+| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.067 | at most 0.6 | met |
 
 <!-- end of sizing sky130 -->
 
@@ -390,29 +394,29 @@ Every run uses Gear integration with its largest time step at a 2500th of the wi
 
 <!-- compare sky130: made by tclsh sizing/compare.tcl sky130 --write -->
 
-Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.823 V, the replica's VHOLD at i_hold_min = 1.20 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
+Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.829 V, the replica's VHOLD at i_hold_min = 1.07 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
 
 | VHOLD, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|
-| 0.000 | 0.797 | 4.699 | 4.699 | 0.000 | 1.76 | 0.33 | 0.37 | 0.07 |
-| 0.137 | 0.660 | 5.194 | 5.194 | 0.000 | 2.53 | 0.40 | 0.49 | 0.08 |
-| 0.274 | 0.523 | 6.502 | 6.502 | 0.000 | 3.98 | 0.50 | 0.61 | 0.08 |
-| 0.411 | 0.386 | 9.692 | 9.692 | 0.000 | 7.24 | 0.68 | 0.75 | 0.07 |
-| 0.548 | 0.249 | 19.417 | 19.417 | 0.000 | 17.29 | 1.06 | 0.89 | 0.05 |
-| 0.685 | 0.112 | 71.342 | 71.342 | 0.000 | 85.21 | 2.35 | 1.19 | 0.03 |
-| 0.823 | -0.025 | 599.992 | 599.992 | 0.000 | off | off | off | off |
+| 0.000 | 0.797 | 3.088 | 3.088 | 0.000 | 1.75 | 0.33 | 0.57 | 0.11 |
+| 0.138 | 0.659 | 3.553 | 3.553 | 0.000 | 2.53 | 0.40 | 0.71 | 0.11 |
+| 0.276 | 0.521 | 4.805 | 4.805 | 0.000 | 4.00 | 0.50 | 0.83 | 0.11 |
+| 0.415 | 0.383 | 7.906 | 7.906 | 0.000 | 7.34 | 0.69 | 0.93 | 0.09 |
+| 0.553 | 0.245 | 17.696 | 17.696 | 0.000 | 17.85 | 1.07 | 1.01 | 0.06 |
+| 0.691 | 0.107 | 72.821 | 72.821 | 0.000 | 93.79 | 2.47 | 1.29 | 0.03 |
+| 0.829 | -0.032 | 661.260 | 661.260 | 0.000 | off | off | off | off |
 
 Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `tclsh sizing/compare.tcl sky130`:
 
 | I_HOLD, uA | VHOLD simulated, V | VHOLD by hand, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.833 | 0.833 | -0.036 | 717.042 | 717.042 | 0.000 | 798.26 | off | 1.11 | off |
-| 1.20 (i_hold_min) | 0.823 | 0.823 | -0.025 | 599.795 | 599.795 | 0.000 | 665.28 | off | 1.11 | off |
-| 2.00 | 0.793 | 0.793 | 0.004 | 361.842 | 361.842 | 0.000 | 399.29 | 57.77 | 1.10 | 0.16 |
-| 5.00 | 0.738 | 0.737 | 0.060 | 147.406 | 147.406 | 0.000 | 159.83 | 4.38 | 1.08 | 0.03 |
-| 10.00 | 0.691 | 0.691 | 0.107 | 75.730 | 75.730 | 0.000 | 79.99 | 2.46 | 1.06 | 0.03 |
-| 20.00 | 0.635 | 0.634 | 0.163 | 39.698 | 39.698 | 0.000 | 40.05 | 1.61 | 1.01 | 0.04 |
-| 50.00 | 0.536 | 0.535 | 0.261 | 17.778 | 17.778 | 0.000 | 16.08 | 1.00 | 0.90 | 0.06 |
+| 1.00 | 0.833 | 0.833 | -0.036 | 706.105 | 706.105 | 0.000 | 795.58 | off | 1.13 | off |
+| 1.07 (i_hold_min) | 0.829 | 0.829 | -0.032 | 658.981 | 658.981 | 0.000 | 742.18 | off | 1.13 | off |
+| 2.00 | 0.793 | 0.793 | 0.004 | 353.305 | 353.305 | 0.000 | 397.95 | 57.77 | 1.13 | 0.16 |
+| 5.00 | 0.738 | 0.737 | 0.060 | 142.583 | 142.583 | 0.000 | 159.30 | 4.38 | 1.12 | 0.03 |
+| 10.00 | 0.691 | 0.691 | 0.107 | 72.137 | 72.137 | 0.000 | 79.72 | 2.46 | 1.11 | 0.03 |
+| 20.00 | 0.635 | 0.634 | 0.163 | 36.843 | 36.843 | 0.000 | 39.92 | 1.61 | 1.08 | 0.04 |
+| 50.00 | 0.536 | 0.535 | 0.261 | 15.560 | 15.560 | 0.000 | 16.03 | 1.00 | 1.03 | 0.06 |
 
 <!-- end of compare sky130 -->
 
@@ -520,58 +524,58 @@ Dead time, ns:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.5 | 1695.2 | 1588.2 | 1446.0 | 1869.8 | 845.5 |
-| 0.7 | 1217.0 | 1144.4 | 1043.1 | 1342.0 | 708.2 |
-| 1.0 | 856.8 | 809.8 | 738.2 | 943.9 | 570.6 |
-| 1.5 | 575.6 | 547.5 | 499.1 | 632.8 | 432.3 |
-| 2.0 | 434.5 | 415.3 | 378.6 | 476.8 | 348.8 |
-| 3.0 | 292.8 | 281.8 | 257.2 | 320.2 | 252.6 |
-| 5.0 | 178.9 | 173.5 | 158.9 | 194.3 | 164.1 |
-| 10.0 | 92.8 | 90.6 | 83.9 | 99.6 | 89.0 |
-| 20.0 | 49.1 | 48.1 | 45.3 | 51.9 | 47.8 |
-| 30.0 | 34.2 | 33.6 | 32.0 | 35.8 | 33.4 |
-| 50.0 | 22.0 | 21.8 | 21.1 | 22.7 | 21.4 |
+| 0.5 | 1679.4 | 1561.4 | 1451.5 | 1838.0 | 842.2 |
+| 0.7 | 1203.5 | 1121.8 | 1044.1 | 1317.6 | 703.8 |
+| 1.0 | 845.5 | 791.3 | 736.4 | 925.4 | 565.6 |
+| 1.5 | 566.4 | 533.2 | 495.7 | 619.2 | 427.2 |
+| 2.0 | 426.6 | 403.4 | 374.7 | 465.7 | 343.9 |
+| 3.0 | 286.4 | 272.8 | 253.1 | 311.9 | 248.1 |
+| 5.0 | 173.9 | 167.1 | 155.2 | 188.4 | 160.2 |
+| 10.0 | 89.1 | 86.7 | 80.9 | 95.6 | 86.1 |
+| 20.0 | 46.5 | 45.6 | 43.0 | 49.2 | 45.7 |
+| 30.0 | 32.1 | 31.7 | 30.2 | 33.6 | 31.6 |
+| 50.0 | 20.4 | 20.4 | 19.6 | 21.1 | 20.0 |
 
 Recharge, ps:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.5 | 277 | 530 | 428 | 189 | 191 |
-| 0.7 | 263 | 531 | 439 | 185 | 199 |
-| 1.0 | 265 | 528 | 424 | 179 | 194 |
-| 1.5 | 264 | 524 | 433 | 174 | 191 |
-| 2.0 | 266 | 516 | 433 | 184 | 195 |
-| 3.0 | 264 | 501 | 430 | 181 | 190 |
-| 5.0 | 275 | 475 | 423 | 189 | 198 |
-| 10.0 | 267 | 432 | 422 | 175 | 192 |
-| 20.0 | 264 | 388 | 408 | 181 | 198 |
-| 30.0 | 257 | 370 | 396 | 178 | 190 |
-| 50.0 | 251 | 344 | 397 | 177 | 194 |
+| 0.5 | 241 | 429 | 374 | 170 | 181 |
+| 0.7 | 246 | 425 | 383 | 166 | 187 |
+| 1.0 | 247 | 422 | 386 | 166 | 185 |
+| 1.5 | 246 | 424 | 383 | 170 | 189 |
+| 2.0 | 248 | 424 | 388 | 171 | 181 |
+| 3.0 | 241 | 416 | 379 | 170 | 182 |
+| 5.0 | 238 | 396 | 368 | 172 | 185 |
+| 10.0 | 241 | 366 | 369 | 170 | 181 |
+| 20.0 | 242 | 333 | 370 | 164 | 181 |
+| 30.0 | 236 | 325 | 360 | 169 | 181 |
+| 50.0 | 232 | 307 | 354 | 168 | 181 |
 
 Energy per event, pJ:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.5 | 1.74 | 1.19 | 1.35 | 2.51 | 1.99 |
-| 0.7 | 1.66 | 1.17 | 1.30 | 2.32 | 2.00 |
-| 1.0 | 1.60 | 1.17 | 1.28 | 2.16 | 1.99 |
-| 1.5 | 1.56 | 1.13 | 1.24 | 2.05 | 1.99 |
-| 2.0 | 1.53 | 1.15 | 1.23 | 2.01 | 1.98 |
-| 3.0 | 1.50 | 1.14 | 1.22 | 1.94 | 1.97 |
-| 5.0 | 1.49 | 1.13 | 1.20 | 1.89 | 1.95 |
-| 10.0 | 1.47 | 1.11 | 1.19 | 1.82 | 1.92 |
-| 20.0 | 1.45 | 1.10 | 1.18 | 1.80 | 1.89 |
-| 30.0 | 1.43 | 1.10 | 1.18 | 1.77 | 1.87 |
-| 50.0 | 1.42 | 1.07 | 1.15 | 1.74 | 1.87 |
+| 0.5 | 1.85 | 1.14 | 1.36 | 2.96 | 2.26 |
+| 0.7 | 1.74 | 1.12 | 1.29 | 2.64 | 2.22 |
+| 1.0 | 1.65 | 1.10 | 1.25 | 2.39 | 2.17 |
+| 1.5 | 1.59 | 1.11 | 1.22 | 2.18 | 2.13 |
+| 2.0 | 1.55 | 1.11 | 1.20 | 2.08 | 2.07 |
+| 3.0 | 1.50 | 1.08 | 1.19 | 1.96 | 2.02 |
+| 5.0 | 1.46 | 1.07 | 1.18 | 1.86 | 1.96 |
+| 10.0 | 1.43 | 1.09 | 1.16 | 1.78 | 1.90 |
+| 20.0 | 1.42 | 1.06 | 1.13 | 1.75 | 1.85 |
+| 30.0 | 1.39 | 1.07 | 1.13 | 1.72 | 1.83 |
+| 50.0 | 1.39 | 1.05 | 1.12 | 1.70 | 1.81 |
 
 The settings at tt, refined by the settings bench to within 0.2 % of their dead times, written into benches/sky130/settings.spice:
 
 | Setting | uA |
 |---|---|
-| I_30 | 34.9 |
-| I_40 | 25.2 |
-| I_300 | 2.93 |
-| I_HOLD_MIN | 1.07 |
+| I_30 | 32.4 |
+| I_40 | 23.6 |
+| I_300 | 2.86 |
+| I_HOLD_MIN | 1.06 |
 
 <!-- end of sweep sky130 -->
 
