@@ -12,8 +12,8 @@ set nets {
     m2 {D X G SENSE S VSS}
     inv2_n {D OUT G SENSE S VSS}
     inv3_n {D DLYB G DLY S VSS}
-    nand1_na {D RESET G DLYB S W}
-    nand1_nb {D W G RSTN S VSS}
+    nand1_na {D W G DLYB S VSS}
+    nand1_nb {D RESET G RSTN S W}
     inv1_p {D SENSE G VA S VDD}
     m3 {D VA G SENSE S VDD}
     m10 {D DLY G SENSE S Z}

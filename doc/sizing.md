@@ -219,7 +219,7 @@ Sizes of sky130 (um), from cells/aqr_pixel/sizes_sky130.tcl, with sky130's VHOLD
 | inv3_p | pmos | 0.42 | 0.5 | 1 |
 | inv3_n | nmos | 0.42 | 0.5 | 1 |
 | nand1_p | pmos | 1.0 | 0.15 | 1 |
-| nand1_n | nmos | 1.0 | 0.15 | 1 |
+| nand1_n | nmos | 3.0 | 0.15 | 1 |
 
 Node A capacitance at tt (fF), from `tclsh sizing/report.tcl sky130`:
 
@@ -264,7 +264,7 @@ Dead time against VHOLD at tt, equation (3) as published and the refined model (
 | 0.306 | 0.491 | 0.54 | 4.49 |
 | 0.408 | 0.389 | 0.68 | 7.11 |
 | 0.510 | 0.287 | 0.92 | 13.0 |
-| 0.613 | 0.185 | 1.42 | 31.22 |
+| 0.613 | 0.185 | 1.42 | 31.21 |
 | 0.715 | 0.083 | 3.18 | weak inversion |
 | 0.817 | -0.019 | off | weak inversion |
 
@@ -272,7 +272,7 @@ Dead time against the bias current at tt, from `tclsh sizing/report.tcl sky130`:
 
 | I_HOLD, uA | VHOLD, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 1.0 | 0.833 | below threshold | 795.58 |
+| 1.0 | 0.833 | below threshold | 795.57 |
 | 2.0 | 0.793 | 57.77 | 397.95 |
 | 5.0 | 0.737 | 4.38 | 159.30 |
 | 10.0 | 0.691 | 2.46 | 79.72 |
@@ -286,7 +286,7 @@ Conditions, from `tclsh sizing/report.tcl sky130`:
 |---|---|---|---|
 | M4 width, um | 6.0 | at least 4.20 | met |
 | (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.197 | below the Inv1 trip, 0.516 | met |
-| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.067 | at most 0.6 | met |
+| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.073 | at most 0.6 | met |
 
 <!-- end of sizing sky130 -->
 
@@ -394,29 +394,29 @@ Every run uses Gear integration with its largest time step at a 2500th of the wi
 
 <!-- compare sky130: made by tclsh sizing/compare.tcl sky130 --write -->
 
-Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.829 V, the replica's VHOLD at i_hold_min = 1.07 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
+Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.830 V, the replica's VHOLD at i_hold_min = 1.06 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
 
 | VHOLD, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|
-| 0.000 | 0.797 | 3.088 | 3.088 | 0.000 | 1.75 | 0.33 | 0.57 | 0.11 |
-| 0.138 | 0.659 | 3.553 | 3.553 | 0.000 | 2.53 | 0.40 | 0.71 | 0.11 |
-| 0.276 | 0.521 | 4.805 | 4.805 | 0.000 | 4.00 | 0.50 | 0.83 | 0.11 |
-| 0.415 | 0.383 | 7.906 | 7.906 | 0.000 | 7.34 | 0.69 | 0.93 | 0.09 |
-| 0.553 | 0.245 | 17.696 | 17.696 | 0.000 | 17.85 | 1.07 | 1.01 | 0.06 |
-| 0.691 | 0.107 | 72.821 | 72.821 | 0.000 | 93.79 | 2.47 | 1.29 | 0.03 |
-| 0.829 | -0.032 | 661.260 | 661.260 | 0.000 | off | off | off | off |
+| 0.000 | 0.797 | 3.308 | 3.308 | 0.000 | 1.75 | 0.33 | 0.53 | 0.10 |
+| 0.138 | 0.659 | 3.795 | 3.795 | 0.000 | 2.53 | 0.40 | 0.67 | 0.11 |
+| 0.277 | 0.521 | 5.098 | 5.098 | 0.000 | 4.00 | 0.51 | 0.79 | 0.10 |
+| 0.415 | 0.383 | 8.312 | 8.312 | 0.000 | 7.35 | 0.69 | 0.88 | 0.08 |
+| 0.553 | 0.244 | 18.381 | 18.381 | 0.000 | 17.92 | 1.08 | 0.97 | 0.06 |
+| 0.692 | 0.106 | 74.643 | 74.643 | 0.000 | 94.91 | 2.48 | 1.27 | 0.03 |
+| 0.830 | -0.032 | 672.719 | 672.719 | 0.000 | off | off | off | off |
 
 Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `tclsh sizing/compare.tcl sky130`:
 
 | I_HOLD, uA | VHOLD simulated, V | VHOLD by hand, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.833 | 0.833 | -0.036 | 706.105 | 706.105 | 0.000 | 795.58 | off | 1.13 | off |
-| 1.07 (i_hold_min) | 0.829 | 0.829 | -0.032 | 658.981 | 658.981 | 0.000 | 742.18 | off | 1.13 | off |
-| 2.00 | 0.793 | 0.793 | 0.004 | 353.305 | 353.305 | 0.000 | 397.95 | 57.77 | 1.13 | 0.16 |
-| 5.00 | 0.738 | 0.737 | 0.060 | 142.583 | 142.583 | 0.000 | 159.30 | 4.38 | 1.12 | 0.03 |
-| 10.00 | 0.691 | 0.691 | 0.107 | 72.137 | 72.137 | 0.000 | 79.72 | 2.46 | 1.11 | 0.03 |
-| 20.00 | 0.635 | 0.634 | 0.163 | 36.843 | 36.843 | 0.000 | 39.92 | 1.61 | 1.08 | 0.04 |
-| 50.00 | 0.536 | 0.535 | 0.261 | 15.560 | 15.560 | 0.000 | 16.03 | 1.00 | 1.03 | 0.06 |
+| 1.00 | 0.833 | 0.833 | -0.036 | 709.356 | 709.356 | 0.000 | 795.57 | off | 1.12 | off |
+| 1.06 (i_hold_min) | 0.830 | 0.830 | -0.032 | 670.477 | 670.477 | 0.000 | 751.98 | off | 1.12 | off |
+| 2.00 | 0.793 | 0.793 | 0.004 | 356.174 | 356.174 | 0.000 | 397.95 | 57.77 | 1.12 | 0.16 |
+| 5.00 | 0.738 | 0.737 | 0.060 | 144.144 | 144.143 | 0.000 | 159.30 | 4.38 | 1.11 | 0.03 |
+| 10.00 | 0.691 | 0.691 | 0.107 | 73.328 | 73.328 | 0.000 | 79.72 | 2.46 | 1.09 | 0.03 |
+| 20.00 | 0.635 | 0.634 | 0.163 | 37.724 | 37.724 | 0.000 | 39.92 | 1.61 | 1.06 | 0.04 |
+| 50.00 | 0.536 | 0.535 | 0.261 | 16.140 | 16.140 | 0.000 | 16.03 | 1.00 | 0.99 | 0.06 |
 
 <!-- end of compare sky130 -->
 
