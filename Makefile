@@ -50,12 +50,16 @@ steps:
 	$(TCLSH) sizing/steps.tcl $(KIT) --write
 
 # The kits run one after the other, each whole.
+# The CPU time is that of every process the run waited for, ngspice included. The time report goes to a file, so
+# signoff's own output is left as it is, and milliseconds are summed with 10# because bash reads 0123 as octal.
+signoff: SHELL := /bin/bash
 signoff: layouts
-	@status=0; \
+	@status=0; report=build/signoff.time; TIMEFORMAT='%3R %3U %3S'; mkdir -p build; \
 	for kit in $(KIT); do \
-		start=$$(date +%s); \
-		signoff run signoff/aqr_$$kit.toml || status=1; \
-		echo "signoff aqr_$$kit took $$(( $$(date +%s) - start )) s"; \
+		{ time signoff run signoff/aqr_$$kit.toml 2>&3 || status=1; } 3>&2 2>$$report; \
+		read -r wall user system < $$report; \
+		cpu=$$(( (10#$${user/./} + 10#$${system/./} + 500) / 1000 )); \
+		echo "signoff aqr_$$kit took $$(( (10#$${wall/./} + 500) / 1000 )) s wall, $$cpu s CPU"; \
 	done; \
 	exit $$status
 
