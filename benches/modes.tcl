@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tools spice.tcl]
 source [file join [file dirname $here] tools raw.tcl]
+source [file join [file dirname $here] tools grid.tcl]
 
 proc fail {message} {
     puts stderr "modes: $message"
@@ -42,6 +43,7 @@ set reset_trigger 1e-9      ;# inside the initial RSTN pulse
 set margin 100e-12
 set fine 20e-12
 set coarse 100e-12
+set plateau_spacing 500e-12
 set rest_span 1e-9
 set rest_current 1e-6
 set pace_step 20e-12
@@ -166,6 +168,20 @@ proc largest {waves key from to {magnitude 0}} {
 
 proc stop_time {waves} { lindex [dict get $waves time] end }
 
+# The largest of each key over the span before the trigger, and whether every one stays below a tenth of VDD.
+proc rest {waves keys trigger} {
+    global vdd rest_span
+    set from [expr {max(0.0, $trigger - $rest_span)}]
+    set levels [dict create]
+    set quiet 1
+    foreach key $keys {
+        set level [lindex [largest $waves $key $from $trigger] 0]
+        dict set levels $key $level
+        if {$level == -Inf || $level >= 0.1 * $vdd} { set quiet 0 }
+    }
+    list $quiet $levels
+}
+
 # REFERENCE RUN
 # Every case instant is placed from the edges of this run, at this corner and supply. A first pass finds the
 # edges roughly, and the next paces the spans around them as every case of the setting will.
@@ -226,6 +242,8 @@ proc reference {setting parameters} {
     set used [lindex [dict get $waves excess] 0]
     if {$excess ne "" && abs($used - $excess) > 1e-6} { fail "the deck ran at ve $used, not $excess" }
     set result [dict create window [lindex [dict get $waves window] 0]]
+    lassign [rest $waves {a out reset} $trigger] quiet levels
+    if {!$quiet} { return [dict merge $result [dict create levels $levels]] }
     set found [edges $waves]
     set start Inf
     for {set pass 1} {$pass <= 3} {incr pass} {
@@ -259,6 +277,14 @@ proc run_case {setting parameters reference from step during_rstn index} {
     }
     set waves [simulate [format %s_%03d $setting $index] [dict merge $parameters $values] $spans]
     set half [expr {$vdd / 2.0}]
+
+    # REST BEFORE THE FIRST TRIGGER
+    # RSTN holds RESET high over the trigger of the case during RSTN, so only A and OUT are held there.
+    if {$during_rstn} {
+        lassign [rest $waves {a out} $reset_trigger] quiet levels
+    } else {
+        lassign [rest $waves {a out reset} $trigger] quiet levels
+    }
     set latch [lindex [dict get $waves latch] 0]
     set end [stop_time $waves]
 
@@ -267,7 +293,7 @@ proc run_case {setting parameters reference from step during_rstn index} {
     set anode [value_at [dict get $reference waves] a $instant]
     set threshold [expr {[lindex [dict get $waves excess] 0] - $latch * [lindex [dict get $waves series] 0]}]
     set case [dict create setting $setting step $step instant $instant rstn $during_rstn anode $anode \
-        meant [expr {$anode < $threshold}] raw [dict get $waves raw] during_reset 0 late ""]
+        meant [expr {$anode < $threshold}] raw [dict get $waves raw] during_reset 0 late "" rest $quiet levels $levels]
 
     # The trigger edge starts 5 ps before the instant.
     set onset [expr {$instant - 5e-12}]
@@ -308,16 +334,23 @@ proc run_case {setting parameters reference from step during_rstn index} {
     return $case
 }
 
+proc levels {levels} {
+    join [lmap {key level} $levels { format "%s %.3f V" [string toupper $key] $level }] ", "
+}
+
 proc outcome {case} {
-    list [dict get $case avalanche] [dict get $case stuck]
+    lmap key {rest avalanche during_reset stuck failed} { dict get $case $key }
 }
 
 # SETTINGS
 # The grid runs from 100 ps before RESET rises to 100 ps after the later of the end of recharge and the fall of
 # RESET, because RESET stays high for some nanoseconds after recharge while M7 discharges DLY. At tt the
-# shortest setting takes every 20 ps up to 100 ps after recharge. Elsewhere, and on the RESET plateau, a 100 ps
-# grid is refined to 20 ps between neighbours that end differently (avalanche or not, stuck or not), to keep
-# CI within its budget. The whole 20 ps grid at every corner is a crossings run outside CI.
+# shortest setting takes every 20 ps up to 100 ps after recharge. Elsewhere the first grid is 100 ps apart up to
+# 100 ps after recharge, and on the RESET plateau 100 ps apart at tt and 500 ps elsewhere. It is refined to 100 ps
+# and then to 20 ps between neighbours that end differently (at rest or not, avalanche or not, during RESET or
+# not, stuck or not, failed or not), to keep CI within its budget. On the plateau A is held at VSS by M4 and only
+# DLY moves, so every instant there ends alike until RESET falls, and the refinement finds that fall. The whole
+# 20 ps grid at every corner is a crossings run outside CI.
 set stuck 0
 set late 0.0
 set late_case ""
@@ -327,11 +360,16 @@ set table {}
 foreach {setting parameters} $settings {
     set reference [reference $setting $parameters]
     set window [dict get $reference window]
-    set absent [missing [dict remove $reference window waves spans passes]]
-    if {[llength $absent]} {
+    set absent [missing [dict remove $reference window waves spans passes levels]]
+    if {[dict exists $reference levels] || [llength $absent]} {
         set stuck 1
         set late [expr {max($late, $window * 1e12)}]
-        lappend lines "modes: the reference run at the $setting setting has no [join $absent {, }], so no case ran"
+        if {[dict exists $reference levels]} {
+            lappend lines "modes: the reference run at the $setting setting is not at rest before its trigger\
+                ([levels [dict get $reference levels]]), so no case ran"
+        } else {
+            lappend lines "modes: the reference run at the $setting setting has no [join $absent {, }], so no case ran"
+        }
         foreach key {dead reset_rise reset_fall recharged} { dict set figures ${key}_${setting}_ns [expr {$window * 1e9}] }
         continue
     }
@@ -339,32 +377,28 @@ foreach {setting parameters} $settings {
     set rise [dict get $reference reset_rise]
     set from [expr {$rise - $margin}]
     set to [expr {max([dict get $reference recharged], [dict get $reference reset_fall]) + $margin}]
-    # Instants lie on a 20 ps lattice from the start of the grid, and the coarse grid takes every fifth.
+    # Instants lie on a 20 ps lattice from the start of the grid.
     set steps [expr {int(ceil(($to - $from) / $fine - 1e-6))}]
     set stride [expr {round($coarse / $fine)}]
-    set last [expr {$stride * int(ceil(double($steps) / $stride))}]
-    set dense -1
-    if {$corner eq "tt" && $setting eq "shortest"} {
-        set dense [expr {int(ceil(([dict get $reference recharged] + $margin - $from) / $fine - 1e-6))}]
-    }
-    set cases {}
+    set plateau [expr {$corner eq "tt" ? $stride : round($plateau_spacing / $fine)}]
+    set last [expr {$plateau * int(ceil(double($steps) / $plateau))}]
+    set settled [expr {min($last, int(ceil(([dict get $reference recharged] + $margin - $from) / $fine - 1e-6)))}]
+    set spans [list [list $settled [expr {$corner eq "tt" && $setting eq "shortest" ? 1 : $stride}]] [list $last $plateau]]
     set index 0
-    for {set step 0} {$step <= $last} {incr step} {
-        if {$step <= $dense || $step % $stride == 0} {
-            lappend cases [run_case $setting $parameters $reference $from $step 0 [incr index]]
-        }
+    set ran [dict create]
+    foreach step [grid::first $spans] {
+        dict set ran $step [run_case $setting $parameters $reference $from $step 0 [incr index]]
     }
-    set refined {}
-    foreach left [lrange $cases 0 end-1] right [lrange $cases 1 end] {
-        lappend refined $left
-        if {[outcome $left] ne [outcome $right] && [dict get $right step] - [dict get $left step] > 1} {
+    foreach spacing [list $stride 1] {
+        set outcomes [lmap step [lsort -integer [dict keys $ran]] { list $step [outcome [dict get $ran $step]] }]
+        foreach interval [grid::between $outcomes $spacing] {
             dict incr counts refined
-            for {set step [expr {[dict get $left step] + 1}]} {$step < [dict get $right step]} {incr step} {
-                lappend refined [run_case $setting $parameters $reference $from $step 0 [incr index]]
+            foreach step $interval {
+                dict set ran $step [run_case $setting $parameters $reference $from $step 0 [incr index]]
             }
         }
     }
-    set cases [lappend refined [lindex $cases end]]
+    set cases [lmap step [lsort -integer [dict keys $ran]] { dict get $ran $step }]
     # The case during RSTN counts as late quench from the rise of RSTN, since RSTN holds RESET high there.
     lappend cases [run_case $setting $parameters $reference $reset_trigger 0 1 [incr index]]
 
@@ -383,6 +417,14 @@ foreach {setting parameters} $settings {
                 set late_case $name
             }
         }
+        if {![dict get $case rest]} {
+            set stuck 1
+            if {$late_case eq "" || $window * 1e12 > $late} {
+                set late [expr {max($late, $window * 1e12)}]
+                set late_case $name
+            }
+            lappend lines "modes: $name is not at rest before its trigger ([levels [dict get $case levels]])"
+        }
         if {[dict get $case failed]} {
             set stuck 1
             lappend lines [format "modes: %s was meant to avalanche (A at %.3f V) but its current peaked at %.1f uA" \
@@ -394,9 +436,9 @@ foreach {setting parameters} $settings {
                 $name [dict get $case a_end] [dict get $case reset_end] [expr {[dict get $case current_end] * 1e6}]]
         }
         if {![dict get $case stuck] && ![dict get $case failed]} { file delete [dict get $case raw] }
-        lappend table [format "%-8s %10.1f %8.1f %6.3f %5d %9d %6d %8.1f %9s %5d" $setting [expr {$instant * 1e12}] \
-            [expr {($instant - $rise) * 1e12}] [dict get $case anode] [dict get $case meant] [dict get $case avalanche] \
-            [dict get $case during_reset] [expr {[dict get $case peak] * 1e6}] \
+        lappend table [format "%-8s %10.1f %8.1f %4d %6.3f %5d %9d %6d %8.1f %9s %5d" $setting [expr {$instant * 1e12}] \
+            [expr {($instant - $rise) * 1e12}] [dict get $case rest] [dict get $case anode] [dict get $case meant] \
+            [dict get $case avalanche] [dict get $case during_reset] [expr {[dict get $case peak] * 1e6}] \
             [expr {[dict get $case late] eq "" ? "-" : [format %.1f [dict get $case late]]}] [dict get $case stuck]]
     }
     dict set figures dead_${setting}_ns [expr {[dict get $reference dead] * 1e9}]
@@ -406,8 +448,8 @@ foreach {setting parameters} $settings {
 }
 
 # FIGURES
-set heading [format "%-8s %10s %8s %6s %5s %9s %6s %8s %9s %5s" setting instant_ps rise_ps a_v meant avalanche reset \
-    peak_ua late_ps stuck]
+set heading [format "%-8s %10s %8s %4s %6s %5s %9s %6s %8s %9s %5s" setting instant_ps rise_ps rest a_v meant \
+    avalanche reset peak_ua late_ps stuck]
 spice::write [file join $folder cases.txt] [join [concat [list $heading] $table] \n]\n
 foreach line $lines { puts $line }
 if {[llength $fallbacks]} {
