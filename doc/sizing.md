@@ -480,7 +480,7 @@ The worst figure of each row over its runs, from `signoff run signoff/aqr_KIT.to
 
 The sizes for a 2 kohm SPAD (SPAD series resistance, above) cost margin against the run before them: on sky130 the worst quench at 1 kohm went from 168 to 186 ps, and recharge at slow_cold and Ve 0.9 V from 307 to 367 ps in the paced recharge bench (M9 and M10 from 4 to 2 um). On SG13G2 the worst static current rose from 42.6 to 47.1 nA with the wider Inv1 NMOS, while the worst quench fell from 184 to 172 ps. Inv2's wider PMOS on sky130 then cost the figures given under Inv2 for quench_time_detect, above.
 
-The modes bench (benches/modes.tcl, a command that signoff runs once per corner and Ve) first runs one event at the shortest setting (VHOLD at VSS) and at the longest (I_HOLD_MIN) and measures RESET's edges and the end of recharge in that same run. It then fires a second trigger at instants from 100 ps before RESET rises to 100 ps after the later of the end of recharge and RESET's fall, because RESET stays high for 3 to 7 ns after recharge while M7 discharges DLY. At tt and the shortest setting the instants are 20 ps apart; elsewhere they are 100 ps apart and refined to 20 ps wherever two neighbouring instants end differently. One more case triggers while RSTN is low, and counts from RSTN's rise. Each case runs four dead times past its instant, and stuck is 1 if the pixel is not at rest then, or if a case meant to avalanche did not. It runs 96 to 156 cases in 85 to 205 s a run. The RSTN case sets late_quench at every corner; the cases during the reset pulse end 69 to 147 ps after RESET falls. On SG13G2 a long case sometimes stops with a timestep too small in the kit diode of the SPAD as RESET rises in the event after the case; the bench reruns it with that stretch paced, at most twice. The full 20 ps grid at every corner is left for the crossings run outside CI.
+The modes bench (benches/modes.tcl, a command that signoff runs once per corner and Ve) first runs one event at the shortest setting (VHOLD at VSS) and at the longest (I_HOLD_MIN) and measures RESET's edges and the end of recharge in that same run. It then fires a second trigger at instants from 100 ps before RESET rises to 100 ps after the later of the end of recharge and RESET's fall, because RESET stays high for 3 to 7 ns after recharge while M7 discharges DLY. At tt the shortest setting takes every 20 ps up to 100 ps after recharge, and the rest of the span every 100 ps. Elsewhere the first grid is 100 ps apart up to 100 ps after recharge and 500 ps apart over the RESET plateau, where M4 holds A at VSS and every instant ends alike. Wherever two neighbouring instants end differently (at rest or not, avalanche or not, starting during RESET or not, stuck or not, failed or not), the grid is refined to 100 ps and then to 20 ps (tools/grid.tcl). One more case triggers while RSTN is low, and counts from RSTN's rise. Every run, the reference included, first checks that the pixel is at rest over the nanosecond before its first trigger (A, OUT and RESET below a tenth of VDD, with RESET left out for the case during RSTN). Each case runs four dead times past its instant, and stuck is 1 if the pixel is not at rest before its trigger or at its end, or if a case meant to avalanche did not. A run that is not at rest before its trigger also sets late_quench to the window length. On the extracted sky130 netlist a run takes 124 cases at tt and 33 to 48 at the other corners, where the 100 ps grid took 76 to 82, and every instant held by both grids gives the same row. The RSTN case sets late_quench at every corner; the cases during the reset pulse end 20 to 246 ps after RESET falls. On SG13G2 a long case sometimes stops with a timestep too small in the kit diode of the SPAD as RESET rises in the event after the case; the bench reruns it with that stretch paced, at most twice. The full 20 ps grid at every corner is left for the crossings run outside CI.
 
 Before the keeper M11 the same bench found two stuck states on sky130: at slow_cold and Ve = 1.0, triggers 100 to 220 ps after RESET rose left A near 0.45 V, and at fast_hot the pixel fired on its own about 250 ns after every recharge. Neither appears with the keeper.
 
