@@ -11,7 +11,8 @@ namespace eval steps {
     variable jobs 2
     variable kits {sky130 sg13g2}
     variable inputs {benches/*.sp benches/modes.tcl benches/*/settings.spice cells/aqr_pixel/*.spice models/*.spice
-        signoff/aqr_*.toml sizing/steps.tcl}
+        signoff/aqr_*.toml sizing/steps.tcl tools/grid.tcl tools/raw.tcl tools/spice.tcl tools/post.tcl
+        tools/dead_raw.tcl tools/quench_raw.tcl}
 
     # CASES
     # Kit, bench, the worst corner of its row, the row's conditions and the figure.

@@ -10,7 +10,7 @@ The NMOS devices stand in a band along the bottom and the PMOS devices in a band
 |---|---|---|
 | Inv1's NMOS, nfet_01v8_lvt, 2 x 7.0/0.15 | vanq::device -threshold low | left edge, an island whose keepout (lvtn.3a, lvtn.3b) no other device enters |
 | M2, M1, M11, M4, Nand1's NMOS (B then A), Inv3's and Inv2's NMOS | vanq::device | NMOS band, left to right |
-| Inv1's PMOS, M3, Nand1's PMOS B, Inv2's PMOS, M9, Nand1's PMOS A, M10, Inv3's PMOS | vanq::device | PMOS band, left to right, in one n-well |
+| Inv1's PMOS, M3, Nand1's PMOS B, Inv2's PMOS, M9, M12, M13, Nand1's PMOS A, M10, Inv3's PMOS | vanq::device | PMOS band, left to right, in one n-well |
 | M5 over M6, M7 below | vanq::starved -starve p | right edge |
 | M8 | vanq::moscap -type p, with its own n rail | over the starved inverter |
 | VDD | vanq::rail -type n -strap 1 | along the top, tapping the well |
@@ -43,32 +43,48 @@ From the build log of `make build/sky130/aqr_pixel.gds` (the layout script print
 
 | Part | Area, um2 | Share |
 |---|---|---|
-| cell, 22.21 x 22.72 um, with the ring | 504.6 | 100 % |
-| ring | 22.2 | 4.4 % |
-| sense and quench: M1, M2, M3, M4, M11, Inv1 | 30.8 | 6.1 % |
-| starved inverter and M8 | 68.2 | 13.5 % |
+| cell, 23.09 x 22.72 um, with the ring | 524.6 | 100 % |
+| ring | 22.7 | 4.3 % |
+| sense and quench: M1, M2, M3, M4, M11, Inv1 | 30.8 | 5.9 % |
+| starved inverter and M8 | 68.2 | 13.0 % |
 | pull-up on DLY: M9, M10 | 5.7 | 1.1 % |
-| gates: Inv2, Inv3, Nand1 | 21.1 | 4.2 % |
-| channels, lanes, wells and spaces | 356.8 | 70.7 % |
+| reset pull-up on SENSE: M12, M13 | 4.2 | 0.8 % |
+| gates: Inv2, Inv3, Nand1 | 21.9 | 4.2 % |
+| channels, lanes, wells and spaces | 371.1 | 70.7 % |
 
-Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 515.9 um2 (the run below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (22.21 + 0.25) x (22.72 + 0.25) = 515.9 um2 by hand.
+Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 536.1 um2 (the runs below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (23.09 + 0.25) x (22.72 + 0.25) = 536.1 um2 by hand.
 
 ## Extracted loads
 
-The wiring capacitance of each net in the extracted netlist (`signoff extract`), summed over its capacitors to every other net:
+The wiring capacitance of each net in the extracted netlist (`signoff extract`), summed over its capacitors to every other net, and the wire that the layout script draws for it (its `wire` lines in the build log, risers, links and buses without the tracks inside the devices):
 
-| Net | fF |
-|---|---|
-| SENSE | 19.7 |
-| VA | 11.5 |
-| DLY | 10.3 |
-| RESET | 7.0 |
-| DLYB | 6.9 |
-| OUT | 5.0 |
-| RSTN | 4.7 |
-| VHOLD | 3.3 |
+| Net | Extracted, fF | Metal 1, um | Metal 2, um |
+|---|---|---|---|
+| SENSE | 22.9 | 50.4 | 26.8 |
+| VA | 13.4 | 44.5 | 17.7 |
+| DLY | 10.3 | 29.9 | 9.0 |
+| DLYB | 8.3 | 35.6 | 9.0 |
+| RESET | 7.5 | 17.3 | 6.4 |
+| OUT | 4.5 | 10.4 | 6.2 |
+| RSTN | 4.4 | 15.5 | 3.0 |
+| VHOLD | 3.4 | 9.0 | 0.0 |
 
-These are two to four times the loads of finding L8 of the design review, which already moved the dead time at I_30 by 5 %.
+These are two to four times the loads of finding L8 of the design review, which moved the dead time at I_30 by 5 %. The extracted dead time at the schematic's bias currents was 24 % longer than the setting (37.2 ns at I_30), so the settings are now found on the extracted netlist (Settings, below).
+
+sizing/loads.tcl compares the capacitance of four nets at rest with a hand sum: the gates and diffusion of the devices on the net from the device table, the SPAD on A, and the wire of the build log at 87.8 aF/um of metal 1 and 80.0 aF/um of metal 2 (0.26 um tracks over field, from the area and perimeter capacitances of Magic's sky130A technology file). The simulated figure is the imaginary part of the admittance of a 100 MHz AC current into the net, on the schematic and on the extracted netlist, with the pixel at rest at tt. The extracted netlist less the schematic agrees with the sum of the extracted capacitors within 15 %, so the simulation sees the wiring that the extraction wrote. The hand totals fall within 35 % of the extracted ones, tight enough to catch a factor of two. The hand wire is a third of the extracted wiring on SENSE and two fifths on A, because it leaves out the coupling between neighbouring risers and the tracks and local interconnect inside the devices, while the hand gate capacitance takes the full oxide, which a gate at rest does not show.
+
+<!-- loads sky130: made by tclsh sizing/loads.tcl sky130 --write -->
+
+Capacitance of each net at rest, tt, from `tclsh sizing/loads.tcl sky130` (fF):
+
+| Net | Gates | Diffusion | SPAD | Wire by hand | Total by hand | AC, schematic | AC, extracted | AC, extracted less schematic | Extracted capacitors | Hand within 35 % of extracted |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VA | 29.3 | 6.8 | 32.4 | 5.3 | 73.8 | 56.0 | 69.1 | 13.1 | 13.4 | yes |
+| SENSE | 18.4 | 10.7 | 0.0 | 6.6 | 35.7 | 19.9 | 42.9 | 22.9 | 22.9 | yes |
+| DLY | 71.6 | 1.6 | 0.0 | 3.3 | 76.6 | 72.2 | 82.2 | 10.0 | 10.3 | yes |
+| RESET | 10.1 | 3.2 | 0.0 | 2.0 | 15.3 | 12.8 | 19.3 | 6.4 | 7.5 | yes |
+
+<!-- end of loads sky130 -->
 
 ## Rows on the extracted netlist
 
