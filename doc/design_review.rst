@@ -572,3 +572,85 @@ quench above 300 ps in any run.
        sky130 it stays in ``aqr_sky130:spec:quench_agreement_rs*`` at
        65.7 %, and the datasheet rows name the largest R_S served, 1.75
        kohm on sky130 and 2.25 kohm on SG13G2.
+
+Extracted pixel on sky130
+-------------------------
+
+The sky130 pixel was then drawn and extracted with wire resistance. Its
+wiring loads SENSE with 22.9 fF, A with 13.4 fF and DLY with 10.3 fF, as
+much again as the devices on SENSE (Pixel layout, Extracted loads). The
+first run on the extracted netlist missed rows that the schematic met. We
+probed each miss on copies of the extracted netlist, and the fixes below
+are in the schematic, the size table and the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - E1
+     - With VHOLD at VSS the dead time was 11.9 ns at slow_cold against
+       at most 10 ns (7.50 ns on the schematic). After RESET had pulled A
+       down, SENSE took 4.0 ns to return through Inv1's PMOS of 0.42/0.5
+       against 45 fF, and Inv3 (0.42/1) took 1.4 ns to pull DLYB down and
+       3.2 ns to pull it up again.
+     - serious
+     - A reset pull-up on SENSE: M13 (gated by A) from VDD in series
+       with M12 (gated by DLYB) to SENSE, 1.0/0.15 each. It conducts only
+       once DLYB has fallen and A has fallen below VDD less a PMOS
+       threshold, so Inv1's trip for an avalanche stays where it was.
+       M13 sits at VDD, so its channel couples A to U and not to SENSE
+       while A rises. Inv3 went to 0.42/0.5 and M7 to 0.42/0.15, which
+       discharge DLY and raise DLYB sooner.
+     - dead_time_min on the extracted netlist, 7.65 ns at slow_cold in
+       the run of the layout notes.
+   * - E2
+     - The modes bench found no RESET fall within the 12 ns window of its
+       first event at slow_cold and slow_hot, because RESET fell 12.1 to
+       13.0 ns after the trigger with VHOLD at VSS. No case ran, so
+       no_stuck and late_quench failed without a stuck pixel.
+     - moderate
+     - The changes of E1, after which RESET falls 10.0 ns after the
+       trigger at slow_cold.
+     - no_stuck, met at every corner on the extracted netlist.
+   * - E3
+     - The case of the modes bench that triggers while RSTN is low gave
+       358 ps from RSTN rising to the end of the avalanche, at slow_hot,
+       against at most 300 ps (218 ps on the schematic). RESET fell
+       through Nand1's two 1 um NMOS in 180 ps, and the avalanche then
+       charged A to its latch point with SENSE still high.
+     - moderate
+     - Nand1's NMOS at 4.0 um, with RSTN's device at RESET and DLYB's at
+       VSS, so that the late input of this case switches next to the
+       output.
+     - late_quench (Pixel layout, Rows on the extracted netlist).
+   * - E4
+     - At 2 kohm of series resistance the pixel does not fire at slow_cold
+       and Ve 0.9 V, and the current quench takes 329 to 339 ps at tt,
+       slow_cold and slow_hot with Ve 1.0 V. A rises only to Ve less
+       I_LATCH R_S, barely past Inv1's trip (0.52 V), and the keeper M11
+       (0.42/1, its gate on SENSE) sinks 15 to 39 uA of the avalanche
+       current while SENSE is high. Neither the wiring on SENSE nor that
+       on A alone is the cause: the extracted pixel without any wiring
+       capacitance still did not fire, and without wire resistance or
+       capacitance it fired.
+     - serious
+     - Not mended. Three attempts on copies of the extracted netlist: a
+       keeper of M11 in series with a 0.42 um NMOS of 2 to 8 um gated by
+       RSTN made the pixel fire at slow_cold after 2.4 to 4.1 ns and took
+       the quench at tt and 2 kohm from 336 to 291 ps, but raised
+       quench_agreement at 1 kohm and slow_cold from 46 to 54 %, past its
+       limit; a weaker Inv1 PMOS (0.42/1 to 0.42/2), a wider Inv1 NMOS
+       (2 x 9 um) and a wider M3 (4 um) did not make it fire; halving the
+       wiring capacitance of SENSE took 17 ps off the quench at tt and
+       2 kohm, which the floorplan cannot give without moving Inv1 next
+       to M3.
+     - Held in ``aqr_sky130:spec:quench_time_rs``,
+       ``aqr_sky130:spec:recharge_time_rs``,
+       ``aqr_sky130:spec:quench_time_detect`` and
+       ``aqr_sky130:spec:quench_agreement_rs*`` with their extracted
+       figures.

@@ -6,10 +6,10 @@
 
 * BIAS CURRENTS INTO THE REPLICA
 * Set by sizing/sweep.tcl (make sweep) from the dead times at tt, on the extracted netlist of the layout.
-.param i_30=33u
-.param i_40=23.94u
-.param i_300=2.874u
-.param i_hold_min=1.06u
+.param i_30=33.58u
+.param i_40=24.33u
+.param i_300=2.902u
+.param i_hold_min=1.069u
 
 * WINDOWS
 .param window_min=12n

@@ -28,7 +28,7 @@ device inv2_n nmos 0.5 0.15
 device inv3_p pmos 0.42 0.5
 device inv3_n nmos 0.42 0.5
 device nand1_p pmos 1.0 0.15
-device nand1_n nmos 3.0 0.15
+device nand1_n nmos 4.0 0.15
 
 # VHOLD REPLICA IN THE BENCHES
 replica 16

@@ -41,6 +41,6 @@ XINV3_N DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=
 XNAND1_PA RESET DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 XNAND1_PB RESET RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 * RSTN's device sits at RESET, so RESET falls sooner when RSTN rises during an avalanche.
-XNAND1_NB RESET RSTN W VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
-XNAND1_NA W DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
+XNAND1_NB RESET RSTN W VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=1 ad=1.06 as=1.06 pd=8.53 ps=8.53
+XNAND1_NA W DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=1 ad=1.06 as=1.06 pd=8.53 ps=8.53
 .ends
