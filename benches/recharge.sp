@@ -46,6 +46,15 @@ let half = 0.5 * supply
 let stop = trigger + v(window_at)[0]
 let window = 5000
 
+* REST
+* The pixel must be at rest over the nanosecond before the trigger, or the figure is the window.
+let start = trigger - 1n
+meas tran rest_a max v(va) from=$&start to=$&trigger
+meas tran rest_out max v(out) from=$&start to=$&trigger
+meas tran rest_reset max v(xdut.reset) from=$&start to=$&trigger
+let rest_level = 0.1 * supply
+let rest = (rest_a lt rest_level) and (rest_out lt rest_level) and (rest_reset lt rest_level)
+
 * Each edge is taken on a copy of its signal held past the level before the edge's start, because
 * meas when ... from= can return a crossing before its from time.
 let rise = stop
@@ -59,7 +68,7 @@ meas tran rise when rising=$&half rise=1
 let recharge_ps = window
 let dead_ns = (rise - trigger) * 1e9
 let fired = 0
-if rise lt stop
+if rest and (rise lt stop)
   let reset_from = rise - 5n
   let reset_to = reset_from + 15n
   let end = rise + 12n
@@ -79,25 +88,37 @@ if rise lt stop
   let rising = v(xdut.reset) * (time ge trigger) - 10 * (time lt trigger)
   meas tran rise when rising=$&half rise=1
 
+  * REST, AGAIN
+  let start = trigger - 1n
+  meas tran rest_a max v(va) from=$&start to=$&trigger
+  meas tran rest_out max v(out) from=$&start to=$&trigger
+  meas tran rest_reset max v(xdut.reset) from=$&start to=$&trigger
+  let rest_level = 0.1 * supply
+  let rest = (rest_a lt rest_level) and (rest_out lt rest_level) and (rest_reset lt rest_level)
+
   * A FALLING TO A TENTH OF ITS SWING
-  meas tran rest find v(va) at=$&trigger
-  let top = rest
-  meas tran top max v(va) from=$&trigger to=$&rise
-  let level = rest + 0.1 * (top - rest)
+  * Only a pixel at rest has RESET low at the trigger, so only then is the window up to its rise never empty.
+  let bottom = 0
+  let top = 0
   let low = end
-  let falling = v(va) * (time ge rise) + 10 * (time lt rise)
-  meas tran low when falling=$&level fall=1
+  if rest
+    meas tran bottom find v(va) at=$&trigger
+    meas tran top max v(va) from=$&trigger to=$&rise
+    let level = bottom + 0.1 * (top - bottom)
+    let falling = v(va) * (time ge rise) + 10 * (time lt rise)
+    meas tran low when falling=$&level fall=1
+  end
 
   * A rise or a recharge outside the reset span was not taken at the fine step, so it gives no figure.
   let fired = rise lt end
   let paced = (rise gt $reset_from + 1n) and (low lt $reset_to)
   let recharge_ps = window
-  if paced and (low lt end)
+  if rest and paced and (low lt end)
     let recharge_ps = (low - rise) * 1e12
   end
   let dead_ns = (rise - trigger) * 1e9
   print paced
 end
-print recharge_ps dead_ns fired
+print recharge_ps dead_ns fired rest
 .endc
 .end
