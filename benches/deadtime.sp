@@ -50,6 +50,13 @@ let trigger = v(trigger_at)[0]
 let half = 0.5 * v(vdd)[0]
 let window = v(window_min_at)[0]
 let stop = trigger + window
+* The pixel must be at rest over the nanosecond before the trigger, or the figure is the window.
+let start = trigger - 1n
+meas tran rest_min_a max v(va) from=$&start to=$&trigger
+meas tran rest_min_out max v(out) from=$&start to=$&trigger
+meas tran rest_min_reset max v(xdut.reset) from=$&start to=$&trigger
+let rest_level = 0.1 * v(vdd)[0]
+let rest_min = (rest_min_a lt rest_level) and (rest_min_out lt rest_level) and (rest_min_reset lt rest_level)
 let up = stop
 let rising = v(out) * (time ge trigger) - 10 * (time lt trigger)
 meas tran up when rising=$&half rise=1
@@ -57,14 +64,14 @@ let down = stop
 let falling = v(out) * (time ge up) + 10 * (time lt up)
 meas tran down when falling=$&half fall=1
 let dead_min_ns = window * 1e9
-if (up lt stop) and (down lt stop)
+if rest_min and (up lt stop) and (down lt stop)
   let dead_min_ns = (down - up) * 1e9
 end
 let fired_min = (up lt stop) and (down lt stop)
 let window_min_ns = window * 1e9
 let trigger_ns = trigger * 1e9
 write deadtime_min.raw v(out)
-print dead_min_ns window_min_ns trigger_ns fired_min
+print dead_min_ns window_min_ns trigger_ns fired_min rest_min
 
 * BIAS AT I_HOLD_MIN
 * FIRST PASS
@@ -81,6 +88,13 @@ meas tran up when rising=$&half rise=1
 let down = stop
 let falling = v(out) * (time ge up) + 10 * (time lt up)
 meas tran down when falling=$&half fall=1
+* dead_max_ns is held to a minimum, so a pixel not at rest before the trigger gives 0.
+let start = trigger - 1n
+meas tran rest_max_a max v(va) from=$&start to=$&trigger
+meas tran rest_max_out max v(out) from=$&start to=$&trigger
+meas tran rest_max_reset max v(xdut.reset) from=$&start to=$&trigger
+let rest_level = 0.1 * v(vdd)[0]
+let rest_max = (rest_max_a lt rest_level) and (rest_max_out lt rest_level) and (rest_max_reset lt rest_level)
 
 * SECOND PASS
 * The second pass takes the first pass's steps up to the start of its fall span, so its fall of OUT moves only
@@ -88,7 +102,7 @@ meas tran down when falling=$&half fall=1
 * and the run 12 ns after it. reset reads the circuit again, so rselect is opened again.
 let dead_max_ns = 0
 let fired_max = 0
-if (up lt stop) and (down lt stop)
+if rest_max and (up lt stop) and (down lt stop)
   let fall_from = down - 5n
   let fall_to = fall_from + 15n
   let end = down + 12n
@@ -109,16 +123,22 @@ if (up lt stop) and (down lt stop)
   let down = stop
   let falling = v(out) * (time ge up) + 10 * (time lt up)
   meas tran down when falling=$&half fall=1
+  let start = trigger - 1n
+  meas tran rest_max_a max v(va) from=$&start to=$&trigger
+  meas tran rest_max_out max v(out) from=$&start to=$&trigger
+  meas tran rest_max_reset max v(xdut.reset) from=$&start to=$&trigger
+  let rest_level = 0.1 * v(vdd)[0]
+  let rest_max = (rest_max_a lt rest_level) and (rest_max_out lt rest_level) and (rest_max_reset lt rest_level)
   * A fall outside the span was not taken at the fine step, so it gives no figure.
   let paced = (down gt $fall_from + 1n) and (down lt $fall_to - 1n)
   let fired_max = (up lt stop) and (down lt stop)
-  if paced and fired_max
+  if rest_max and paced and fired_max
     let dead_max_ns = (down - up) * 1e9
   end
   print paced
 end
 let window_max_ns = window * 1e9
 write deadtime_max.raw v(out)
-print dead_max_ns window_max_ns fired_max
+print dead_max_ns window_max_ns fired_max rest_max
 .endc
 .end
