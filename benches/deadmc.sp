@@ -41,26 +41,37 @@ let half = 0.5 * v(vdd)[0]
 let window = v(window_at)[0]
 let stop = trigger + window
 
+* REST
+* The pixel must be at rest over the nanosecond before the trigger, or the figure is the window.
+let start = trigger - 1n
+meas tran rest_a max v(va) from=$&start to=$&trigger
+meas tran rest_out max v(out) from=$&start to=$&trigger
+meas tran rest_reset max v(xdut.reset) from=$&start to=$&trigger
+let rest_level = 0.1 * v(vdd)[0]
+let rest = (rest_a lt rest_level) and (rest_out lt rest_level) and (rest_reset lt rest_level)
+
 * OUT EDGES
 * Each edge is taken on a copy of its signal held past the level before the edge's start, because
 * meas when ... from= can return a crossing before its from time. The edge measures stay out of
-* may_fail, so a sample without an edge voids its run and fails the row.
+* may_fail, so a sample at rest without an edge voids its run and fails the row.
 let up = stop
-let rising = v(out) * (time ge trigger) - 10 * (time lt trigger)
-meas tran up when rising=$&half rise=1
 let down = stop
-let falling = v(out) * (time ge up) + 10 * (time lt up)
-meas tran down when falling=$&half fall=1
+if rest
+  let rising = v(out) * (time ge trigger) - 10 * (time lt trigger)
+  meas tran up when rising=$&half rise=1
+  let falling = v(out) * (time ge up) + 10 * (time lt up)
+  meas tran down when falling=$&half fall=1
+end
 * signoff judges the mean plus and minus three sigma of the figure against the row, so the figure is the dead
 * time less the 30 ns that I_30 is set for, and the row holds the spread with the offset at tt counted in it.
 let fired = (up lt stop) and (down lt stop)
 let dead_ns = window * 1e9
-if fired
+if rest and fired
   let dead_ns = (down - up) * 1e9 - 30
 end
 let width_ns = (down - up) * 1e9
 let window_ns = window * 1e9
-print dead_ns width_ns window_ns fired
+print dead_ns width_ns window_ns fired rest
 rusage totalcputime
 .endc
 .end
