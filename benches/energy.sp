@@ -55,6 +55,15 @@ let window = v(window_short_at)[0]
 let stop = trigger + window
 let long_bias = v(long_bias_at)[0]
 
+* REST
+* The pixel must be at rest over the nanosecond before the trigger, or the figure is the window.
+let start = trigger - 1n
+meas tran rest_a max v(va) from=$&start to=$&trigger
+meas tran rest_out max v(out) from=$&start to=$&trigger
+meas tran rest_reset max v(xdut.reset) from=$&start to=$&trigger
+let rest_level = 0.1 * supply
+let rest = (rest_a lt rest_level) and (rest_out lt rest_level) and (rest_reset lt rest_level)
+
 * Each edge is taken on a copy of its signal held past the level before the edge's start, because
 * meas when ... from= can return a crossing before its from time.
 let rise = stop
@@ -73,13 +82,13 @@ let end = fall + 5n
 let event_pj = window * 1e9
 let interval_ns = window * 1e9
 let fired = (rise lt stop) and (fall lt stop)
-if (rise lt stop) and (end lt stop)
+if rest and (rise lt stop) and (end lt stop)
   meas tran charge integ drawn from=$&start to=$&end
   let interval = end - start
   let event_pj = (charge * supply - static * supply * interval) * 1e12
   let interval_ns = interval * 1e9
 end
-print event_pj static_ua interval_ns fired
+print event_pj static_ua interval_ns fired rest
 
 * BIAS AT I_300
 * FIRST PASS
@@ -98,6 +107,12 @@ meas tran rise when rising=$&half rise=1
 let fall = stop
 let falling = v(xdut.reset) * (time ge rise) + 10 * (time lt rise)
 meas tran fall when falling=$&half fall=1
+let start = trigger - 1n
+meas tran rest_long_a max v(va) from=$&start to=$&trigger
+meas tran rest_long_out max v(out) from=$&start to=$&trigger
+meas tran rest_long_reset max v(xdut.reset) from=$&start to=$&trigger
+let rest_level = 0.1 * supply
+let rest_long = (rest_long_a lt rest_level) and (rest_long_out lt rest_level) and (rest_long_reset lt rest_level)
 
 * SECOND PASS
 * The second pass takes the first pass's steps up to the start of its reset span, so its pulse of RESET moves
@@ -107,7 +122,7 @@ let event_long_pj = window * 1e9
 let interval_long_ns = window * 1e9
 let static_long_ua = 0
 let fired_long = 0
-if (rise lt stop) and (fall lt stop)
+if rest_long and (rise lt stop) and (fall lt stop)
   let reset_from = rise - 5n
   let reset_span = fall + 15n - reset_from
   let reset_to = reset_from + reset_span
@@ -136,6 +151,11 @@ if (rise lt stop) and (fall lt stop)
   meas tran fall when falling=$&half fall=1
 
   let start = trigger - 1n
+  meas tran rest_long_a max v(va) from=$&start to=$&trigger
+  meas tran rest_long_out max v(out) from=$&start to=$&trigger
+  meas tran rest_long_reset max v(xdut.reset) from=$&start to=$&trigger
+  let rest_level = 0.1 * supply
+  let rest_long = (rest_long_a lt rest_level) and (rest_long_out lt rest_level) and (rest_long_reset lt rest_level)
   let quiet = start - 1n
   let drawn = -i(vsupply)
   meas tran static_long avg drawn from=$&quiet to=$&start
@@ -144,7 +164,7 @@ if (rise lt stop) and (fall lt stop)
   * A pulse of RESET outside the span was not taken at the fine step, so it gives no figure.
   let fired_long = (rise lt stop) and (fall lt stop)
   let paced = (rise gt $reset_from + 1n) and (end lt $reset_to)
-  if fired_long and paced and (end lt $run_end)
+  if rest_long and fired_long and paced and (end lt $run_end)
     meas tran charge_long integ drawn from=$&start to=$&end
     let interval = end - start
     let event_long_pj = (charge_long * supply - static_long * supply * interval) * 1e12
@@ -152,6 +172,6 @@ if (rise lt stop) and (fall lt stop)
   end
   print paced
 end
-print event_long_pj static_long_ua interval_long_ns fired_long
+print event_long_pj static_long_ua interval_long_ns fired_long rest_long
 .endc
 .end
