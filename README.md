@@ -16,8 +16,9 @@ The library carries a compact active quenching and recharge (AQR) pixel for SPAD
 | `make` | builds every layout, netlist and view of both kits from source, under build/KIT/ (`make KIT=sky130` or `make KIT=sg13g2` for one kit) |
 | `make check` | runs the tests, `signoff run` on signoff/aqr_sky130.toml and signoff/aqr_sg13g2.toml, `make check-ring` for the kits in PIXEL_KITS, and prints signoff/pending and tests/misses |
 | `make check-ring` | runs tools/ring_check.py on build/KIT/aqr_pixel.gds for each kit in KIT |
+| `make extract` | runs `signoff extract` on the pixel of each kit in PIXEL_KITS, which writes build/extracted/aqr_pixel.spice; `make test` and `make sweep` run it first |
 
-`make test` runs the tests alone. Six targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, writes the tables and sets the bias currents in benches/KIT/settings.spice, `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md, and `make steps` runs each bench at the worst corner of its row as committed and against a 2 ps reference and writes the table into doc/steps.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40, 300 and 600 ns at tt, when doc/primitives.md no longer matches a fresh run, or when doc/steps.md no longer matches the benches or holds a case that fails.
+`make test` runs the tests alone. Six targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, on the extracted netlist where the pixel is drawn, writes the tables and sets the bias currents in benches/KIT/settings.spice (I_30, I_40 and I_300 refined with the settings bench at tt to within 0.2 % of their dead times), `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md, and `make steps` runs each bench at the worst corner of its row as committed and against a 2 ps reference and writes the table into doc/steps.md. `tclsh sizing/loads.tcl sky130 --write` compares the capacitance of A, SENSE, DLY and RESET by hand with an AC run on the schematic and on the extracted netlist and writes the table into doc/layout.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40 and 300 ns at tt within 1 % and 800 ns within 5 % on the extracted sky130 netlist (on SG13G2, 30, 40, 300 and 600 ns within 5 % on the schematic), when doc/primitives.md no longer matches a fresh run, or when doc/steps.md no longer matches the benches or holds a case that fails.
 
 ## Ring check
 
@@ -85,10 +86,10 @@ The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS 
 | schematic, subcircuit aqr_pixel with ports VA VHOLD RSTN OUT VDD VSS | cells/aqr_pixel/sky130.spice, sg13g2.spice |
 | sizes, held to the schematics by tests/pixel.test | cells/aqr_pixel/sizes_KIT.tcl |
 | SPAD macromodel, subcircuit spad with pins anode and cathode | models/spad_KIT.spice |
-| testbenches quench, recharge, deadtime, deadmc, energy, leak and modes, run by signoff | benches/*.sp and benches/modes.tcl, with bias currents and the VHOLD replica in benches/KIT/settings.spice |
+| testbenches quench, recharge, deadtime, deadmc, energy, leak, settings and modes, run by signoff | benches/*.sp and benches/modes.tcl (its trigger grid in tools/grid.tcl), with bias currents and the VHOLD replica in benches/KIT/settings.spice |
 | layout on sky130, placed and routed from the primitives, with its floorplan, area and extracted loads in doc/layout.md | cells/aqr_pixel/layout.tcl |
 | raw-file reader and the post scripts of the deadtime and quench benches, which measure OUT again from the raw file | tools/raw.tcl, tools/post.tcl, tools/dead_raw.tcl, tools/quench_raw.tcl |
 | device characterisation, hand sizing, the dead-time comparison and the sweep over the bias current | sizing/, doc/sizing.md |
 
-Every bench drives VHOLD from a replica of M5 fed by a bias current from its own supply, loads OUT with 100 fF, and starts with an RSTN pulse. On sky130 the NMOS of Inv1 is the low-threshold nfet_01v8_lvt; doc/sizing.md gives the reason.
+Every bench drives VHOLD from a replica of M5 fed by a bias current from its own supply, loads OUT with 100 fF, starts with an RSTN pulse, and checks that the pixel is at rest before each trigger. The settings bench reads the dead time at I_30, I_40 and I_300 for the own rows dead_time_30, dead_time_40 and dead_time_300 at tt. On sky130 a reset pull-up on SENSE (M12 and M13) returns SENSE at the end of the dead time; doc/layout.md gives the reason. On sky130 the NMOS of Inv1 is the low-threshold nfet_01v8_lvt; doc/sizing.md gives the reason.
 
