@@ -12,10 +12,11 @@ The pixel schematic is built on both kits, with the SPAD model and its
 tests, the hand sizing and the benches quench, recharge, deadtime, deadmc,
 energy, leak and modes, which signoff runs on the schematic at every
 corner. The pixel layout is drawn on sky130 and passes DRC, LVS and
-extraction, so the sky130 rows run on its extracted netlist, and the rows
-that miss there are held by their pending rows. The SG13G2 layout, the
-faults of the circuit, the views, the jitter bench and the datasheets are
-not built. The layout library (vanq::kit, vanq::rule, vanq::device with its
+extraction, so the sky130 rows run on its extracted netlist, every binding
+row is met there, and the own rows that miss at 2 kohm of series resistance
+are held by their pending rows. The sky130 faults are built. The SG13G2
+layout and faults, the views, the jitter bench and the datasheets are not
+built. The layout library (vanq::kit, vanq::rule, vanq::device with its
 threshold option, vanq::pair, vanq::ring, vanq::starved, vanq::moscap,
 vanq::rail, vanq::wire and vanq::via), the kit tables of sky130 and SG13G2
 and the ring check (tools/ring_check.py) are built, with eight showcase
@@ -577,7 +578,7 @@ Extracted pixel on sky130
 -------------------------
 
 The sky130 pixel was then drawn and extracted with wire resistance. Its
-wiring loads SENSE with 22.9 fF, A with 13.4 fF and DLY with 10.3 fF, as
+wiring loads SENSE with 23.4 fF, A with 13.6 fF and DLY with 10.7 fF, as
 much again as the devices on SENSE (Pixel layout, Extracted loads). The
 first run on the extracted netlist missed rows that the schematic met. We
 probed each miss on copies of the extracted netlist, and the fixes below
@@ -606,32 +607,33 @@ are in the schematic, the size table and the layout.
        M13 sits at VDD, so its channel couples A to U and not to SENSE
        while A rises. Inv3 went to 0.42/0.5 and M7 to 0.42/0.15, which
        discharge DLY and raise DLYB sooner.
-     - dead_time_min on the extracted netlist, 7.65 ns at slow_cold in
-       the run of the layout notes.
+     - dead_time_min on the extracted netlist, 7.84 ns at slow_cold in
+       the run of Pixel layout, Rows on the extracted netlist.
    * - E2
      - The modes bench found no RESET fall within the 12 ns window of its
        first event at slow_cold and slow_hot, because RESET fell 12.1 to
        13.0 ns after the trigger with VHOLD at VSS. No case ran, so
        no_stuck and late_quench failed without a stuck pixel.
      - moderate
-     - The changes of E1, after which RESET falls 10.0 ns after the
-       trigger at slow_cold.
+     - The changes of E1, after which RESET fell about 10 ns after the
+       trigger at slow_cold in a probe.
      - no_stuck, met at every corner on the extracted netlist.
    * - E3
      - The case of the modes bench that triggers while RSTN is low gave
        358 ps from RSTN rising to the end of the avalanche, at slow_hot,
-       against at most 300 ps (218 ps on the schematic). RESET fell
+       against at most 300 ps (216 ps on the schematic). RESET fell
        through Nand1's two 1 um NMOS in 180 ps, and the avalanche then
        charged A to its latch point with SENSE still high.
      - moderate
      - Nand1's NMOS at 4.0 um, with RSTN's device at RESET and DLYB's at
        VSS, so that the late input of this case switches next to the
        output.
-     - late_quench (Pixel layout, Rows on the extracted netlist).
+     - late_quench, met with 295.1 ps at slow_cold and Ve 1.0 V (Pixel
+       layout, Rows on the extracted netlist), 1.6 % inside its limit.
    * - E4
      - At 2 kohm of series resistance the pixel does not fire at slow_cold
-       and Ve 0.9 V, and the current quench takes 329 to 339 ps at tt,
-       slow_cold and slow_hot with Ve 1.0 V. A rises only to Ve less
+       and Ve 0.9 V, and the current quench takes 317 to 341 ps at tt,
+       slow_cold, slow_hot and fast_cold. A rises only to Ve less
        I_LATCH R_S, barely past Inv1's trip (0.52 V), and the keeper M11
        (0.42/1, its gate on SENSE) sinks 15 to 39 uA of the avalanche
        current while SENSE is high. Neither the wiring on SENSE nor that

@@ -43,16 +43,16 @@ From the build log of `make build/sky130/aqr_pixel.gds` (the layout script print
 
 | Part | Area, um2 | Share |
 |---|---|---|
-| cell, 23.09 x 22.72 um, with the ring | 524.6 | 100 % |
-| ring | 22.7 | 4.3 % |
-| sense and quench: M1, M2, M3, M4, M11, Inv1 | 30.8 | 5.9 % |
-| starved inverter and M8 | 68.2 | 13.0 % |
-| pull-up on DLY: M9, M10 | 5.7 | 1.1 % |
+| cell, 23.09 x 23.64 um, with the ring | 545.7 | 100 % |
+| ring | 23.1 | 4.2 % |
+| sense and quench: M1, M2, M3, M4, M11, Inv1 | 30.8 | 5.6 % |
+| starved inverter and M8 | 68.2 | 12.5 % |
+| pull-up on DLY: M9, M10 | 5.7 | 1.0 % |
 | reset pull-up on SENSE: M12, M13 | 4.2 | 0.8 % |
-| gates: Inv2, Inv3, Nand1 | 21.9 | 4.2 % |
-| channels, lanes, wells and spaces | 371.1 | 70.7 % |
+| gates: Inv2, Inv3, Nand1 | 23.4 | 4.3 % |
+| channels, lanes, wells and spaces | 390.3 | 71.5 % |
 
-Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 536.1 um2 (the runs below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (23.09 + 0.25) x (22.72 + 0.25) = 536.1 um2 by hand.
+Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 557.5 um2 (the run below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (23.09 + 0.25) x (23.635 + 0.25) = 557.5 um2 by hand.
 
 ## Extracted loads
 
@@ -60,18 +60,18 @@ The wiring capacitance of each net in the extracted netlist (`signoff extract`),
 
 | Net | Extracted, fF | Metal 1, um | Metal 2, um |
 |---|---|---|---|
-| SENSE | 22.9 | 50.4 | 26.8 |
-| VA | 13.4 | 44.5 | 17.7 |
-| DLY | 10.3 | 29.9 | 9.0 |
-| DLYB | 8.3 | 35.6 | 9.0 |
-| RESET | 7.5 | 17.3 | 6.4 |
-| OUT | 4.5 | 10.4 | 6.2 |
-| RSTN | 4.4 | 15.5 | 3.0 |
-| VHOLD | 3.4 | 9.0 | 0.0 |
+| SENSE | 23.4 | 55.1 | 26.8 |
+| VA | 13.6 | 47.2 | 17.7 |
+| DLY | 10.7 | 32.7 | 9.0 |
+| DLYB | 8.4 | 36.2 | 9.0 |
+| RESET | 7.9 | 19.3 | 6.4 |
+| OUT | 4.6 | 11.4 | 6.2 |
+| RSTN | 4.4 | 15.3 | 3.0 |
+| VHOLD | 3.4 | 9.9 | 0.0 |
 
 These are two to four times the loads of finding L8 of the design review, which moved the dead time at I_30 by 5 %. The extracted dead time at the schematic's bias currents was 24 % longer than the setting (37.2 ns at I_30), so the settings are now found on the extracted netlist (Settings, below).
 
-sizing/loads.tcl compares the capacitance of four nets at rest with a hand sum: the gates and diffusion of the devices on the net from the device table, the SPAD on A, and the wire of the build log at 87.8 aF/um of metal 1 and 80.0 aF/um of metal 2 (0.26 um tracks over field, from the area and perimeter capacitances of Magic's sky130A technology file). The simulated figure is the imaginary part of the admittance of a 100 MHz AC current into the net, on the schematic and on the extracted netlist, with the pixel at rest at tt. The extracted netlist less the schematic agrees with the sum of the extracted capacitors within 15 %, so the simulation sees the wiring that the extraction wrote. The hand totals fall within 35 % of the extracted ones, tight enough to catch a factor of two. The hand wire is a third of the extracted wiring on SENSE and two fifths on A, because it leaves out the coupling between neighbouring risers and the tracks and local interconnect inside the devices, while the hand gate capacitance takes the full oxide, which a gate at rest does not show.
+sizing/loads.tcl compares the capacitance of four nets at rest with a hand sum: the gates and diffusion of the devices on the net from the device table, the SPAD on A, and the wire of the build log at 87.8 aF/um of metal 1 and 80.0 aF/um of metal 2 (0.26 um tracks over field, from the area and perimeter capacitances of Magic's sky130A technology file). The simulated figure is the imaginary part of the admittance of a 100 MHz AC current into the net, on the schematic and on the extracted netlist, with the pixel at rest at tt. The extracted netlist less the schematic agrees with the sum of the extracted capacitors within 20 % (6.3 against 7.9 fF on RESET, within 3 % on the others), so the simulation sees the wiring that the extraction wrote. The hand totals fall within 35 % of the extracted ones, tight enough to catch a factor of two. The hand wire is under a third of the extracted wiring on SENSE and two fifths on A, because it leaves out the coupling between neighbouring risers and the tracks and local interconnect inside the devices, while the hand gate capacitance takes the full oxide, which a gate at rest does not show.
 
 <!-- loads sky130: made by tclsh sizing/loads.tcl sky130 --write -->
 
@@ -79,42 +79,72 @@ Capacitance of each net at rest, tt, from `tclsh sizing/loads.tcl sky130` (fF):
 
 | Net | Gates | Diffusion | SPAD | Wire by hand | Total by hand | AC, schematic | AC, extracted | AC, extracted less schematic | Extracted capacitors | Hand within 35 % of extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| VA | 29.3 | 6.8 | 32.4 | 5.3 | 73.8 | 56.0 | 69.1 | 13.1 | 13.4 | yes |
-| SENSE | 18.4 | 10.7 | 0.0 | 6.6 | 35.7 | 19.9 | 42.9 | 22.9 | 22.9 | yes |
-| DLY | 71.6 | 1.6 | 0.0 | 3.3 | 76.6 | 72.2 | 82.2 | 10.0 | 10.3 | yes |
-| RESET | 10.1 | 3.2 | 0.0 | 2.0 | 15.3 | 12.8 | 19.3 | 6.4 | 7.5 | yes |
+| VA | 29.3 | 6.8 | 32.4 | 5.6 | 74.1 | 56.0 | 69.3 | 13.3 | 13.6 | yes |
+| SENSE | 18.4 | 10.7 | 0.0 | 7.0 | 36.1 | 19.9 | 43.3 | 23.4 | 23.4 | yes |
+| DLY | 71.6 | 1.6 | 0.0 | 3.6 | 76.8 | 72.2 | 82.6 | 10.4 | 10.7 | yes |
+| RESET | 10.1 | 3.9 | 0.0 | 2.2 | 16.2 | 15.1 | 21.4 | 6.3 | 7.9 | yes |
 
 <!-- end of loads sky130 -->
 
+## Design changes on the extracted netlist
+
+The first run on the extracted netlist (commit 0f20231) missed dead_time_min at slow_cold with 11.9 ns, and the modes bench found no RESET fall within the 12 ns window of its first event at the slow corners. A probe of the extracted netlist at slow_cold with VHOLD at VSS put 4.0 ns between A falling and SENSE returning through Inv1's PMOS of 0.42/0.5 against 45 fF. With the reset pull-up below in place, 3.2 ns still lay between DLY falling and DLYB rising through Inv3's PMOS of 0.42/1. Once those were mended, the case of the modes bench that triggers while RSTN is low gave 358 ps from RSTN rising to the end of the avalanche, because RESET fell through Nand1's two NMOS of 1 um in 180 ps. The schematic, the size table and the layout changed as follows:
+
+| Change | Reason |
+|---|---|
+| M13 (gated by A) from VDD in series with M12 (gated by DLYB) to SENSE, 1.0/0.15 each, in the PMOS band | SENSE returns once DLYB has fallen and A is below VDD less a PMOS threshold, while Inv1's weak PMOS keeps the avalanche trip low |
+| Inv3 at 0.42/0.5 for both devices, from 0.42/1 | DLYB falls and rises sooner |
+| M7 at 0.42/0.15, from 0.42/0.5 | DLY discharges sooner, with less gate on SENSE |
+| Nand1's NMOS at 4.0 um, from 1.0 um, with RSTN's device at RESET and DLYB's at VSS | RESET falls sooner when RSTN rises during an avalanche |
+
+The cell grew from 504.6 to 545.7 um2, the 4 um Nand1 devices adding 0.9 um of height. Design review (Extracted pixel on sky130) gives the probes and the misses at 2 kohm of series resistance that these changes do not mend.
+
+## Settings
+
+`make sweep` runs the sweep deck over the bias current at every corner on the extracted netlist (doc/sizing.md, Dead time against the bias current), and the settings bench then reads the dead time at tt with its own step. The first interpolation already gave every dead time within 0.2 % of its target, so no further step was needed:
+
+| Setting | Current, uA | Dead time at tt, ns |
+|---|---|---|
+| I_30 | 33.58 | 29.955 |
+| I_40 | 24.33 | 39.946 |
+| I_300 | 2.902 | 299.84 |
+| I_HOLD_MIN | 1.060 | about 800, 548.7 at fast_hot |
+
+The dead times are the figures of the settings bench and the deadtime bench in the run below. At the schematic's old currents the extracted dead time at I_30 had been 37.2 ns.
+
 ## Rows on the extracted netlist
 
-The worst figure of each row from `signoff run signoff/aqr_sky130.toml` on 2026-12-24 at commit 0f20231, on the extracted netlist with the bias currents of the schematic, beside the schematic's worst figure from the margin table of doc/sizing.md:
+The worst figure of each row from `signoff run signoff/aqr_sky130.toml` on 2026-12-24 on the inputs of commit 6698751 (10.4 min of wall time and 52.9 min of CPU time on 6 cores, faults check included), beside `signoff sim signoff/aqr_sky130.toml BENCH --schematic` for every bench on the same inputs. The schematic runs at the bias currents of the extracted netlist, so its dead times at the settings are about a fifth short, and the rows marked * hold the extracted netlist only. The margin is the distance to the limit as a share of it, on the extracted figure.
 
-| Row | Limit | Schematic | Extracted |
-|---|---|---|---|
-| quench_time | at most 300 ps | 188.2 ps | 244.0 ps, slow_cold, Ve 1.0 |
-| recharge_time | at most 600 ps | 366.8 ps | 512.3 ps, slow_cold, Ve 0.9 |
-| dead_time_min | at most 10 ns | 7.50 ns | 11.9 ns, slow_cold, Ve 0.9, missed |
-| dead_time_max | at least 300 ns | 445.1 ns | 500.0 ns, fast_hot, Ve 0.9 |
-| dead_time_spread | at most 3 ns | 1.74 ns | 10.5 ns, tt, missed |
-| energy_per_event | at most 5 pJ | 2.02 pJ | 2.91 pJ, fast_hot, Ve 0.9 |
-| energy_per_event_long | at most 5 pJ | 2.08 pJ | 3.00 pJ, fast_hot, Ve 0.9 |
-| cell_area | at most 600 um2 | | 515.9 um2 |
-| quench_agreement | at most 50 % | 5.0 % | 47.3 %, slow_cold, Ve 0.9 |
-| no_stuck | at most 0 | 0 | 1 at slow_cold and slow_hot, missed |
-| late_quench | at most 300 ps | 255.5 ps | no case ran at slow_cold and slow_hot, 318.3 ps at tt, missed |
-| quench_time_rs | at most 300 ps | 265.0 ps | no event at slow_cold, 2 kohm, Ve 0.9, missed |
-| recharge_time_rs | at most 600 ps | 366.9 ps | no event at slow_cold, 2 kohm, Ve 0.9, missed |
-| quench_agreement_rs | at most 50 % | 65.7 %, missed | 70.0 %, slow_hot, 2 kohm, Ve 0.9, missed |
-| quench_time_detect | at most 1000 ps | 918.9 ps | no event at slow_cold, 2 kohm, Ve 0.9, missed |
-| quench_time_detect_raw | at most 1 ps | 0.0049 ps | 0.005 ps |
-| static_current (stretch) | at most 50 nA | 278.5 nA, missed | 279.8 nA, missed |
-| dead_time_5ns (stretch) | at most 5 ns | 7.50 ns, missed | 11.9 ns, missed |
-| dead_time_500ns (stretch) | at least 500 ns | 445.1 ns, missed | 500.04 ns, fast_hot |
+| Row | Limit | Schematic | Extracted | Shift | Margin |
+|---|---|---|---|---|---|
+| quench_time | at most 300 ps | 190.2 ps | 260.6 ps, slow_cold, Ve 1.0 | +70.4 ps | 13.1 % |
+| recharge_time | at most 600 ps | 192.3 ps | 316.0 ps, slow_hot, Ve 0.9 | +123.7 ps | 47.3 % |
+| dead_time_min | at most 10 ns | 5.23 ns | 7.84 ns, slow_cold, Ve 1.0 | +2.61 ns | 21.6 % |
+| dead_time_max | at least 300 ns | 476.9 ns | 548.7 ns, fast_hot, Ve 0.9 | +71.8 ns | 82.9 % |
+| dead_time_spread * | at most 3 ns | -4.86 ns | 1.81 ns, tt | | 39.6 % |
+| energy_per_event | at most 5 pJ | 1.40 pJ | 1.92 pJ, fast_hot, Ve 0.9 | +0.52 pJ | 61.5 % |
+| energy_per_event_long | at most 5 pJ | 1.56 pJ | 2.13 pJ, fast_hot, Ve 0.9 | +0.57 pJ | 57.4 % |
+| cell_area | at most 600 um2 | | 557.5 um2 | | 7.1 % |
+| quench_agreement | at most 50 % | 4.9 % | 46.2 %, slow_cold, Ve 0.9 | +41.3 % | 7.7 % |
+| no_stuck | at most 0 | 0 | 0 | | met |
+| late_quench | at most 300 ps | 215.8 ps | 295.1 ps, slow_cold, Ve 1.0 | +79.3 ps | 1.6 % |
+| dead_time_30 * | 29.7 to 30.3 ns | 23.50 ns | 29.955 ns, tt | | 0.85 of 1 % left |
+| dead_time_40 * | 39.6 to 40.4 ns | 31.69 ns | 39.946 ns, tt | | 0.87 of 1 % left |
+| dead_time_300 * | 297 to 303 ns | 247.3 ns | 299.84 ns, tt | | 0.95 of 1 % left |
+| dead_time_spread_low * | at least -3 ns | -7.98 ns | -2.15 ns, tt | | 28.5 % |
+| quench_time_rs | at most 300 ps | 268.5 ps | no event at slow_cold, 2 kohm, Ve 0.9; 341.0 ps at slow_cold, 2 kohm, Ve 1.0 | | missed |
+| recharge_time_rs | at most 600 ps | 192.4 ps | no event at slow_cold, 2 kohm, Ve 0.9; otherwise 315.9 ps | | missed |
+| quench_agreement_rs | at most 50 % | 64.3 %, missed | 70.8 %, slow_hot, 2 kohm, Ve 0.9 | | missed |
+| quench_time_detect | at most 1000 ps | 902.6 ps | no event at slow_cold, 2 kohm, Ve 0.9; 1199.6 ps at slow_hot, 2 kohm, Ve 0.9 | | missed |
+| quench_time_detect_raw | at most 1 ps | 0.0048 ps | 0.0047 ps | | met |
+| static_current (stretch) | at most 50 nA | 278.5 nA, missed | 279.8 nA, missed | | |
+| dead_time_5ns (stretch) | at most 5 ns | 5.23 ns, missed | 7.83 ns, missed | | |
+| dead_time_500ns (stretch) | at least 500 ns | 476.9 ns, missed | 548.7 ns, fast_hot | | 9.7 % |
 
-The dead times grow with the load on DLY, so the bias currents no longer give 30, 40 and 300 ns at tt, and dead_time_spread counts the offset of the dead time at I_30 (finding L8). The sweep has to run again on the extracted netlist. The other misses come from the wiring loads above. VHOLD at VSS no longer holds the shortest dead time within 10 ns at the slow corners, where SENSE returns through Inv1's PMOS of 0.42/0.5 um against 19.7 fF of wiring and DLYB falls through Inv3's long NMOS. The extra load on A and SENSE also slows the loop, so at 2 kohm and slow_cold the SPAD releases itself before Inv1 trips (finding L15). dead_time_max met its stretch row by 0.04 ns at fast_hot, a result of the longer dead time at the same current. Each miss stays in signoff/pending with its extracted figure.
+Every binding row is met after extraction. The rows at 2 kohm of series resistance stay in signoff/pending with their extracted figures. late_quench and quench_agreement are met with little margin, and the stretch row dead_time_500ns is met because I_HOLD_MIN now gives about 800 ns at tt.
 
-signoff took 623 s of wall time and 4150 s of CPU time for this run on 8 cores. The extracted netlist holds 552 resistors, 281 of them on VSS and 187 on VDD, in the ring and the rails, and the modes bench on it took 390.7 s for 161 cases at tt and Ve 0.9 V (2.4 s a case), against 75.1 s for 100 cases on the schematic (`signoff sim ... modes --schematic --corner tt --at ve=0.9`).
+The modes bench now takes a first grid of 500 ps on the RESET plateau away from tt, refined to 100 ps and then 20 ps between neighbours that end differently (doc/sizing.md, the modes paragraph), which cut its CPU time over the five corners from 2877 to 1710 s on the extracted netlist without changing a figure.
 
 ## Ring and faults
 
@@ -125,4 +155,14 @@ tools/ring_check.py passes on the pixel (`make check-ring KIT=sky130`): one clos
 | nwell_space | tests/faults/sky130/nwell_space.patch: the starved inverter's well no longer joins the well above it, and M8 moves 0.1 um down, so the two wells stand 1.21 um apart | drc: nwell.2a in KLayout and in Magic, and nwell.4 in Magic (the lone well has no tap) |
 | ring_deleted | tests/faults/sky130/ring_deleted.patch: the ring, the VSS drops and the VSS label removed from the layout script | make check-ring KIT=sky130: no closed loop of p tap strapped in metal 1 |
 
-Both were built once on a copy and seen to fail their check before their [[fault]] entries were added, and signoff's faults check passes both in the run above.
+Both were built once on a copy and seen to fail their check before their [[fault]] entries were added.
+
+The three faults of the circuit must each fail a row of the specification. signoff simulates that row alone on the faulted copy, at every corner and both values of Ve:
+
+| Fault | Patch | Row | With the fault | Without it |
+|---|---|---|---|---|
+| m4_tenth | tests/faults/sky130/m4_tenth.patch: M4 as one finger of 0.6 um in the size table and the schematic; the layout keeps M4's old footprint for the placement, because at the new width the buses of the middle channel cannot be stacked | recharge_time | 5000 ps (no recharge) in all 10 runs | 316.0 ps at worst |
+| m3_gate_open | tests/faults/sky130/m3_gate_open.patch: the riser from M3's gate to the SENSE bus left out of the layout; the open gate sits at 0.27 V before the trigger at tt, so M3 is on and A and OUT are at VDD | quench_time | 5000 ps (not at rest) in all 10 runs | 260.6 ps at worst |
+| m5_gate_ground | tests/faults/sky130/m5_gate_ground.patch: M5's gate on VSS in the layout and the schematic, the VHOLD label kept on its bus | dead_time_max | 3.49 to 7.85 ns | 548.7 ns at worst |
+
+Each patch was built once on a copy and seen to fail its row before its entry went in, and signoff's faults check passes all five in the run above (144 s). m4_tenth passes DRC and LVS, m3_gate_open passes DRC and fails LVS as a layout fault must, and m5_gate_ground passes both.
