@@ -79,19 +79,24 @@ proc sweep::measure {kit} {
 }
 
 # SETTINGS
-# The current that gives a dead time at tt, by straight lines between the sweep's points in log-log.
-proc sweep::current_for {results target} {
+# The two points of the sweep at tt whose dead times bracket a target, as low current, its dead time, high
+# current, its dead time.
+proc sweep::bracket {results target} {
     variable currents
     set points [lmap current $currents { list $current [dict get $results [list tt $current] dead] }]
     foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
         lassign $first low slow
         lassign $second high fast
-        if {$slow >= $target && $fast <= $target} {
-            set share [expr {log($target / $slow) / log($fast / $slow)}]
-            return [expr {exp(log($low) + $share * log($high / $low))}]
-        }
+        if {$slow >= $target && $fast <= $target} { return [list $low $slow $high $fast] }
     }
     error "sweep: no current of the sweep gives [expr {$target * 1e9}] ns at tt"
+}
+
+# The current that gives a dead time at tt, by straight lines between the sweep's points in log-log.
+proc sweep::current_for {results target} {
+    lassign [bracket $results $target] low slow high fast
+    set share [expr {log($target / $slow) / log($fast / $slow)}]
+    expr {exp(log($low) + $share * log($high / $low))}
 }
 
 proc sweep::settings {results} {
@@ -118,14 +123,8 @@ proc sweep::bench_figures {text names} {
 }
 
 proc sweep::slope {results target} {
-    variable currents
-    set points [lmap current $currents { list $current [dict get $results [list tt $current] dead] }]
-    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
-        lassign $first low slow
-        lassign $second high fast
-        if {$slow >= $target && $fast <= $target} { return [expr {log($fast / $slow) / log($high / $low)}] }
-    }
-    error "sweep: no current of the sweep gives [expr {$target * 1e9}] ns at tt"
+    lassign [bracket $results $target] low slow high fast
+    expr {log($fast / $slow) / log($high / $low)}
 }
 
 # The next current for a dead time read at a current, on the sweep's slope in log-log.

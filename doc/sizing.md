@@ -394,24 +394,24 @@ Every run uses Gear integration with its largest time step at a 2500th of the wi
 
 <!-- compare sky130: made by tclsh sizing/compare.tcl sky130 --write -->
 
-Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.830 V, the replica's VHOLD at i_hold_min = 1.06 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
+Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.829 V, the replica's VHOLD at i_hold_min = 1.07 uA by the device table, from `tclsh sizing/compare.tcl sky130`:
 
 | VHOLD, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|
 | 0.000 | 0.797 | 3.399 | 3.399 | 0.000 | 1.75 | 0.33 | 0.52 | 0.10 |
-| 0.138 | 0.659 | 3.891 | 3.891 | 0.000 | 2.53 | 0.40 | 0.65 | 0.10 |
-| 0.277 | 0.521 | 5.211 | 5.211 | 0.000 | 4.00 | 0.51 | 0.77 | 0.10 |
-| 0.415 | 0.383 | 8.470 | 8.470 | 0.000 | 7.35 | 0.69 | 0.87 | 0.08 |
-| 0.553 | 0.244 | 18.623 | 18.623 | 0.000 | 17.91 | 1.08 | 0.96 | 0.06 |
-| 0.691 | 0.106 | 75.036 | 75.036 | 0.000 | 94.75 | 2.48 | 1.26 | 0.03 |
-| 0.830 | -0.032 | 672.645 | 672.645 | 0.000 | off | off | off | off |
+| 0.138 | 0.659 | 3.890 | 3.890 | 0.000 | 2.53 | 0.40 | 0.65 | 0.10 |
+| 0.276 | 0.521 | 5.209 | 5.209 | 0.000 | 4.00 | 0.50 | 0.77 | 0.10 |
+| 0.415 | 0.383 | 8.463 | 8.463 | 0.000 | 7.34 | 0.69 | 0.87 | 0.08 |
+| 0.553 | 0.245 | 18.579 | 18.579 | 0.000 | 17.86 | 1.08 | 0.96 | 0.06 |
+| 0.691 | 0.106 | 74.636 | 74.636 | 0.000 | 94.02 | 2.47 | 1.26 | 0.03 |
+| 0.829 | -0.032 | 667.164 | 667.164 | 0.000 | off | off | off | off |
 
 Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `tclsh sizing/compare.tcl sky130`:
 
 | I_HOLD, uA | VHOLD simulated, V | VHOLD by hand, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.00 | 0.833 | 0.833 | -0.036 | 709.335 | 709.335 | 0.000 | 795.57 | off | 1.12 | off |
-| 1.06 (i_hold_min) | 0.830 | 0.830 | -0.032 | 670.291 | 670.291 | 0.000 | 750.57 | off | 1.12 | off |
+| 1.07 (i_hold_min) | 0.829 | 0.829 | -0.032 | 664.913 | 664.913 | 0.000 | 744.25 | off | 1.12 | off |
 | 2.00 | 0.793 | 0.793 | 0.004 | 357.219 | 357.219 | 0.000 | 397.95 | 57.77 | 1.11 | 0.16 |
 | 5.00 | 0.738 | 0.737 | 0.060 | 144.761 | 144.761 | 0.000 | 159.30 | 4.38 | 1.10 | 0.03 |
 | 10.00 | 0.691 | 0.691 | 0.107 | 73.833 | 73.833 | 0.000 | 79.72 | 2.46 | 1.08 | 0.03 |
