@@ -23,11 +23,11 @@ test loads-devices-none {a schematic without devices fails} -body {
 
 # BUILD LOG
 test loads-lengths {the wire lines of a build log} -body {
-    loads::lengths [case_text loads_build.log]
+    loads::lengths [case_text loads_build.txt]
 } -result {SENSE {m1 10.00 m2 5.00} VA {m1 2.00 m2 0.00}}
 
 test loads-lengths-garbled {a wire line that cannot be read fails} -body {
-    loads::lengths [case_text loads_build_garbled.log]
+    loads::lengths [case_text loads_build_garbled.txt]
 } -returnCodes error -match glob -result {loads: unread wire line*}
 
 test loads-lengths-none {a build log without wire lines fails} -body {
@@ -41,13 +41,13 @@ test loads-lengths-none {a build log without wire lines fails} -body {
 test loads-hand {SENSE of a small pixel by hand} -body {
     set length [sizing::diffusion_length $plain]
     set drain [expr {1e-15 * 3 * $length + 1e-16 * 2 * (3 + $length) + 2.5e-16 * 3}]
-    set parts [loads::hand $plain [loads::devices [case_text loads_pixel.spice]] SENSE [loads::lengths [case_text loads_build.log]]]
+    set parts [loads::hand $plain [loads::devices [case_text loads_pixel.spice]] SENSE [loads::lengths [case_text loads_build.txt]]]
     list [near [dict get $parts gates] 5.325e-15 1e-9] [near [dict get $parts diffusion] $drain 1e-9] \
         [near [dict get $parts wire] 1.278e-15 1e-9] [dict get $parts spad]
 } -result {1 1 1 0.0}
 
 test loads-hand-no-wire {a net that the build log does not name fails} -body {
-    loads::hand $plain [loads::devices [case_text loads_pixel.spice]] RESET [loads::lengths [case_text loads_build.log]]
+    loads::hand $plain [loads::devices [case_text loads_pixel.spice]] RESET [loads::lengths [case_text loads_build.txt]]
 } -returnCodes error -result {loads: the build log gives no wire for RESET}
 
 # EXTRACTED CAPACITORS

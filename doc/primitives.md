@@ -77,7 +77,7 @@ The delay bench drives prim_starved into a prim_moscap_p load, as in the pixel. 
 
 <!-- primitives sky130: made by tclsh sizing/primitives.tcl sky130 --write -->
 
-Made by `tclsh sizing/primitives.tcl sky130 --write` on 2026-12-23, at tt with VDD = 1.8 V and 27 C.
+Made by `tclsh sizing/primitives.tcl sky130 --write` on 2026-12-24, at tt with VDD = 1.8 V and 27 C.
 
 | Cell | Device | tox, nm | W L, um2 | Cox W L, fF | C at gate 0 V, fF | C at gate VDD, fF | Inversion | Inversion / hand | Within 30 % |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,8 +88,8 @@ The hand delay takes the prim_moscap_p capacitance at gate 0 V, 68.31 fF. Its me
 
 | Bias current, uA | VP at rest, V | Lowest VP, V | Mean supply current, uA | Delay, ns | C dV / I, ns | Delay / hand | Within 30 % |
 |---|---|---|---|---|---|---|---|
-| 1.0 | 0.654 | 0.608 | 1.132 | 44.83 | 61.48 | 0.7291 | yes |
-| 10.0 | 0.334 | 0.248 | 12.438 | 3.70 | 6.15 | 0.6024 | no |
+| 1.0 | 0.654 | 0.608 | 1.133 | 44.06 | 61.48 | 0.7167 | yes |
+| 10.0 | 0.334 | 0.248 | 12.471 | 3.64 | 6.15 | 0.5915 | no |
 
 <!-- end of primitives sky130 -->
 
