@@ -16,10 +16,12 @@ set nets {
     nand1_nb {D RESET G RSTN S W}
     inv1_p {D SENSE G VA S VDD}
     m3 {D VA G SENSE S VDD}
-    m10 {D DLY G SENSE S Z}
-    m9 {D Z G DLYB S VDD}
+    m10 {D Z G SENSE S VDD}
+    m9 {D DLY G DLYB S Z}
     m12 {D SENSE G DLYB S U}
     m13 {D U G VA S VDD}
+    m14 {D SENSE G RSTN S U}
+    m15 {D Z G DLY S VDD}
     inv2_p {D OUT G SENSE S VDD}
     inv3_p {D DLYB G DLY S VDD}
     nand1_pa {D RESET G DLYB S VDD}
@@ -29,7 +31,7 @@ set nets {
 # Left to right. A list of nets is a gap holding one link lane for each, from the channel below the band to
 # the one above it.
 set n_band {m2 m1 {VA} m11 {SENSE} m4 nand1_nb {RESET} nand1_na inv3_n {DLYB} inv2_n {OUT}}
-set p_band {inv1_p {VA VDD} m3 nand1_pb {SENSE RSTN} inv2_p m9 m12 m13 nand1_pa {DLYB} m10 {DLY} inv3_p}
+set p_band {inv1_p {VA VDD} m3 nand1_pb {SENSE RSTN} m14 inv2_p m9 m12 m13 nand1_pa {DLYB} m10 m15 {DLY} inv3_p}
 
 # MEASURES
 set via [vanq::rule via1.size]
@@ -399,8 +401,8 @@ puts [format "area ring %.1f um2" [expr {[area $cell] - [area [dict get $ring in
 foreach {group names} {
     sense_and_quench {m1 m2 m3 m4 m11 inv1_n inv1_p}
     starved_inverter_and_m8 {starved m8}
-    pull_up {m9 m10}
-    sense_pull_up {m12 m13}
+    pull_up {m9 m10 m15}
+    sense_pull_up {m12 m13 m14}
     gates {inv2_n inv2_p inv3_n inv3_p nand1_na nand1_nb nand1_pa nand1_pb}
 } {
     puts [format "area %s %.1f um2" $group [tcl::mathop::+ {*}[lmap name $names { area [dict get $devices $name] }]]]
