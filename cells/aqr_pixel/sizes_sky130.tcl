@@ -3,7 +3,7 @@ device m1 nmos 1.0 0.3
 device m2 nmos 1.0 0.15
 device m3 pmos 3.0 0.15
 device m4 nmos 6.0 0.15 2
-device m11 nmos 0.42 1.0  ;# keeper of A at rest
+device m11 nmos 0.42 0.5  ;# keeper of A at rest
 
 # STARVED INVERTER
 device m5 pmos 4.5 3.0

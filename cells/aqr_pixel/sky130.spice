@@ -7,7 +7,7 @@ XM2 X SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 
 XM3 VA SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
 XM4 VA RESET VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.84 as=1.59 pd=6.56 ps=13.06
 * The keeper holds A at VSS between events against the leakage of M3, which the diode M1 cannot sink.
-XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 
 * STARVED INVERTER
 XM5 Y VHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=3.0 nf=1 ad=1.193 as=1.193 pd=9.53 ps=9.53
