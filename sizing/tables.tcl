@@ -26,7 +26,7 @@ proc sizing::sizes {kit {file ""}} {
     set loading [dict create devices {} replica ""]
     read_lines $file {device replica} sizing::size_line
     if {[dict get $loading replica] eq ""} { error "sizing: [file tail $file] has no replica line" }
-    foreach name {m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 inv1_p inv1_n inv2_p inv2_n inv3_p inv3_n nand1_p nand1_n} {
+    foreach name {m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 inv1_p inv1_n inv2_p inv2_n inv3_p inv3_n nand1_p nand1_n} {
         if {![dict exists $loading devices $name]} { error "sizing: [file tail $file] has no device $name" }
     }
     return $loading
