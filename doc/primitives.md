@@ -77,7 +77,7 @@ The delay bench drives prim_starved into a prim_moscap_p load, as in the pixel. 
 
 <!-- primitives sky130: made by tclsh sizing/primitives.tcl sky130 --write -->
 
-Made by `tclsh sizing/primitives.tcl sky130 --write` on 2026-12-24, at tt with VDD = 1.8 V and 27 C.
+Made by `tclsh sizing/primitives.tcl sky130 sg13g2 --write` on 2026-12-24, at tt with VDD = 1.8 V and 27 C.
 
 | Cell | Device | tox, nm | W L, um2 | Cox W L, fF | C at gate 0 V, fF | C at gate VDD, fF | Inversion | Inversion / hand | Within 30 % |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,8 +88,8 @@ The hand delay takes the prim_moscap_p capacitance at gate 0 V, 68.31 fF. Its me
 
 | Bias current, uA | VP at rest, V | Lowest VP, V | Mean supply current, uA | Delay, ns | C dV / I, ns | Delay / hand | Within 30 % |
 |---|---|---|---|---|---|---|---|
-| 1.0 | 0.654 | 0.608 | 1.133 | 44.06 | 61.48 | 0.7167 | yes |
-| 10.0 | 0.334 | 0.248 | 12.471 | 3.64 | 6.15 | 0.5915 | no |
+| 1.0 | 0.654 | 0.608 | 1.132 | 44.84 | 61.48 | 0.7293 | yes |
+| 10.0 | 0.334 | 0.248 | 12.438 | 3.70 | 6.15 | 0.6026 | no |
 
 <!-- end of primitives sky130 -->
 
@@ -97,7 +97,7 @@ The hand delay takes the prim_moscap_p capacitance at gate 0 V, 68.31 fF. Its me
 
 <!-- primitives sg13g2: made by tclsh sizing/primitives.tcl sg13g2 --write -->
 
-Made by `tclsh sizing/primitives.tcl sky130 sg13g2 --write` on 2026-12-23, at tt with VDD = 1.2 V and 27 C.
+Made by `tclsh sizing/primitives.tcl sky130 sg13g2 --write` on 2026-12-24, at tt with VDD = 1.2 V and 27 C.
 
 | Cell | Device | tox, nm | W L, um2 | Cox W L, fF | C at gate 0 V, fF | C at gate VDD, fF | Inversion | Inversion / hand | Within 30 % |
 |---|---|---|---|---|---|---|---|---|---|
@@ -108,14 +108,14 @@ The hand delay takes the prim_moscap_p capacitance at gate 0 V, 76.67 fF. Its me
 
 | Bias current, uA | VP at rest, V | Lowest VP, V | Mean supply current, uA | Delay, ns | C dV / I, ns | Delay / hand | Within 30 % |
 |---|---|---|---|---|---|---|---|
-| 1.0 | 0.692 | 0.645 | 1.048 | 43.71 | 46.00 | 0.9502 | yes |
-| 10.0 | 0.298 | 0.209 | 9.864 | 4.34 | 4.60 | 0.9441 | yes |
+| 1.0 | 0.692 | 0.645 | 1.048 | 43.30 | 46.00 | 0.9412 | yes |
+| 10.0 | 0.298 | 0.209 | 9.865 | 4.30 | 4.60 | 0.9351 | yes |
 
 <!-- end of primitives sg13g2 -->
 
 ### Findings
 
 - Every gate capacitance in inversion is below Cox W L. The SG13G2 PMOS capacitor is furthest off and sits on the limit at a ratio of 0.70002, inside it by 2e-5. Its toxo of 1.97 nm is the thinnest of the four cards, so the depletion and inversion-layer thickness that the model adds to the oxide takes the largest share. A small change of the card or of the simulator can move it past 30 %.
-- The sky130 delay at 10 uA misses, 3.80 ns against 6.15 ns by hand. When IN falls, node Y drops from VDD as M6 turns on and pulls VP down through the gate-drain capacitance of the large M5 (from 0.334 V to 0.248 V). The replica restores VP slowly, so M5 carries 12.39 uA on average instead of 10 uA. The load also falls from 68.31 fF to a mean of 60.14 fF over the swing, because the sky130 PMOS, with |Vth| near 1 V, leaves strong inversion as OUT nears VDD/2. The mean load and the mean current give 4.37 ns, and we take the rest to be the charge held on Y, which M6 passes to OUT as it turns on. The test case of this point is a listed miss.
+- The sky130 delay at 10 uA misses, 3.70 ns against 6.15 ns by hand (M7 at 1.0/0.15). When IN falls, node Y drops from VDD as M6 turns on and pulls VP down through the gate-drain capacitance of the large M5 (from 0.334 V to 0.248 V). The replica restores VP slowly, so M5 carries 12.44 uA on average instead of 10 uA. The load also falls from 68.31 fF to a mean of 60.14 fF over the swing, because the sky130 PMOS, with |Vth| near 1 V, leaves strong inversion as OUT nears VDD/2. The mean load and the mean current give 4.37 ns, and we take the rest to be the charge held on Y, which M6 passes to OUT as it turns on. The test case of this point is a listed miss.
 - The same effects act at 1 uA, where the mean current is 1.133 uA and the delay stays inside the limit at 0.747 of the hand figure.
 - On SG13G2 the load changes little over the swing (76.67 fF to 75.45 fF) and the mean current is within 5 % of the bias, so both delays are within 6 % of the hand figure.
