@@ -79,10 +79,10 @@ Capacitance of each net at rest, tt, from `tclsh sizing/loads.tcl sky130` (fF):
 
 | Net | Gates | Diffusion | SPAD | Wire by hand | Total by hand | AC, schematic | AC, extracted | AC, extracted less schematic | Extracted capacitors | Hand within 35 % of extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| VA | 29.3 | 6.8 | 32.4 | 5.6 | 74.1 | 56.0 | 69.3 | 13.3 | 13.6 | yes |
-| SENSE | 18.4 | 10.7 | 0.0 | 7.0 | 36.1 | 19.9 | 43.3 | 23.4 | 23.4 | yes |
-| DLY | 71.6 | 1.6 | 0.0 | 3.6 | 76.8 | 72.2 | 82.6 | 10.4 | 10.7 | yes |
-| RESET | 10.1 | 3.9 | 0.0 | 2.2 | 16.2 | 15.1 | 21.4 | 6.3 | 7.9 | yes |
+| VA | 30.6 | 6.8 | 32.4 | 5.5 | 75.3 | 56.7 | 70.1 | 13.4 | 13.7 | yes |
+| SENSE | 17.8 | 12.2 | 0.0 | 7.0 | 36.9 | 21.2 | 46.1 | 24.9 | 24.8 | yes |
+| DLY | 71.8 | 2.0 | 0.0 | 4.2 | 78.0 | 73.2 | 83.7 | 10.5 | 11.7 | yes |
+| RESET | 10.1 | 3.9 | 0.0 | 2.1 | 16.2 | 14.2 | 20.4 | 6.3 | 8.1 | yes |
 
 <!-- end of loads sky130 -->
 
