@@ -22,6 +22,9 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 vtrigger_at trigger_at 0 {trigger}
 
 .nodeset v(va)=0 v(out)=0 v(xdut.sense)={vdd} v(xdut.dly)=0 v(xdut.dlyb)={vdd} v(xdut.reset)=0 v(xspad.control)=0
+* Y and Z are held only by devices that are nearly off at rest, which left the first iteration singular at
+* SG13G2 slow_cold and 0.7 uA.
+.nodeset v(xdut.y)={vdd} v(xdut.z)={vdd}
 
 .control
 set num_threads=1

@@ -6,10 +6,10 @@
 
 * BIAS CURRENTS INTO THE REPLICA
 * Set by sizing/sweep.tcl (make sweep) from the dead times at tt.
-.param i_30=24.1u
-.param i_40=17.6u
-.param i_300=2.12u
-.param i_hold_min=1.04u
+.param i_30=28.4u
+.param i_40=21.03u
+.param i_300=2.676u
+.param i_hold_min=0.9917u
 
 * WINDOWS
 .param window_min=12n

@@ -6,10 +6,10 @@
 
 * BIAS CURRENTS INTO THE REPLICA
 * Set by sizing/sweep.tcl (make sweep) from the dead times at tt, on the extracted netlist of the layout.
-.param i_30=33.58u
-.param i_40=24.33u
-.param i_300=2.902u
-.param i_hold_min=1.069u
+.param i_30=38.64u
+.param i_40=28.42u
+.param i_300=3.605u
+.param i_hold_min=1.344u
 
 * WINDOWS
 .param window_min=12n
