@@ -30,7 +30,7 @@ set nets {
 
 # Left to right. A list of nets is a gap holding one link lane for each, from the channel below the band to
 # the one above it.
-set n_band {m2 m1 {VA} {SENSE} m11 m4 nand1_nb {RESET} nand1_na inv3_n {DLYB} inv2_n {OUT}}
+set n_band {m2 m1 {VA} m11 {SENSE} m4 nand1_nb {RESET} nand1_na inv3_n {DLYB} inv2_n {OUT}}
 set p_band {inv1_p {VA VDD} m3 nand1_pb {SENSE RSTN} m14 inv2_p m9 m12 m13 nand1_pa {DLYB} m10 m15 {DLY} inv3_p}
 
 # MEASURES

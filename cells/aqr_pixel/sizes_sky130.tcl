@@ -3,7 +3,7 @@ device m1 nmos 1.0 0.3
 device m2 nmos 1.0 0.15
 device m3 pmos 3.0 0.15
 device m4 nmos 6.0 0.15 2
-device m11 nmos 0.42 0.5  ;# keeper of A at rest
+device m11 nmos 0.42 0.7  ;# keeper of A at rest
 
 # STARVED INVERTER
 device m5 pmos 4.5 3.0
@@ -13,7 +13,7 @@ device m8 pmos 3.0 3.0
 
 # REGENERATIVE PULL-UP ON DLY
 device m9 pmos 2.0 0.15
-device m10 pmos 2.0 0.15
+device m10 pmos 1.0 0.15
 device m15 pmos 0.42 0.15  ;# holds Z at VDD while DLY is low
 
 # RESET PULL-UP ON SENSE
@@ -31,7 +31,7 @@ device inv2_n nmos 0.5 0.15
 device inv3_p pmos 1.0 0.15
 device inv3_n nmos 0.42 0.5
 device nand1_p pmos 1.0 0.15
-device nand1_n nmos 4.0 0.15 2
+device nand1_n nmos 6.0 0.15 2
 
 # VHOLD REPLICA IN THE BENCHES
 replica 16

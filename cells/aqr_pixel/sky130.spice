@@ -7,7 +7,7 @@ XM2 X SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 
 XM3 VA SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
 XM4 VA RESET VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.84 as=1.59 pd=6.56 ps=13.06
 * The keeper holds A at VSS between events against the leakage of M3, which the diode M1 cannot sink.
-XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 
 * STARVED INVERTER
 XM5 Y VHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=3.0 nf=1 ad=1.193 as=1.193 pd=9.53 ps=9.53
@@ -20,7 +20,7 @@ XM8 VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=3.0 nf=1 ad=0.795 as=0.795 p
 * through M9, and M15 returns it to VDD once DLY is low. Left at its old level, Z rose at the next ramp and
 * coupled through 1.1 fF of extracted wiring into DLY, which cut every later dead time at I_30 by 0.4 ns.
 XM9 DLY DLYB Z VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
-XM10 Z SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4.53 ps=4.53
+XM10 Z SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 XM15 Z DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 
 * RESET PULL-UP ON SENSE
@@ -47,6 +47,6 @@ XINV3_N DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=
 XNAND1_PA RESET DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 XNAND1_PB RESET RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 * RSTN's device sits at RESET, so RESET falls sooner when RSTN rises during an avalanche.
-XNAND1_NB RESET RSTN W VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=0.56 as=1.06 pd=4.56 ps=9.06
-XNAND1_NA W DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=0.56 as=1.06 pd=4.56 ps=9.06
+XNAND1_NB RESET RSTN W VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.84 as=1.59 pd=6.56 ps=13.06
+XNAND1_NA W DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.84 as=1.59 pd=6.56 ps=13.06
 .ends
