@@ -62,7 +62,7 @@ test raw-run-pulses {the pulse deck runs and measures its own RC pulse} -body {
     expr {$measured > 2e-9 && $measured < 2.2e-9}
 } -result 1
 
-foreach {name run} {raw_dead_min min raw_dead_max max raw_dead_stuck max} {
+foreach {name run} {raw_dead_min min raw_dead_max max raw_dead_30 30 raw_dead_stuck max} {
     test raw-run-$name "the $name deck runs and writes its raw file" -body {
         set logs($name) [run_case $name]
         file exists [file join $runs $name deadtime_$run.raw]
@@ -299,12 +299,12 @@ proc run_folder {name copies log} {
     return $folder
 }
 
-# The raw files of the dead-time decks, by deck and run.
+# The raw file of each dead-time deck, copied as the raw file of the named run of the bench.
 proc post_folder {name raws log} {
     global runs
     set copies {}
     foreach {deck target} $raws {
-        lappend copies [file join $runs $deck deadtime_$target.raw] deadtime_$target.raw
+        lappend copies [glob [file join $runs $deck deadtime_*.raw]] deadtime_$target.raw
     }
     run_folder post_$name $copies $log
 }
@@ -340,75 +340,125 @@ proc truncate {file} {
     close $channel
 }
 
-set hand_log [spice::slurp [file join $cases raw_dead.txt]]
-set both_raws {raw_dead_min min raw_dead_max max}
+# A log with one line of the hand log replaced.
+proc with {log name value} {
+    regsub -line "^$name = .*\$" $log "$name = $value"
+}
 
+proc widths {figures args} {
+    lmap name $args { format %.4f [dict get $figures dead_raw_${name}_ns] }
+}
+
+set hand_log [spice::slurp [file join $cases raw_dead.txt]]
+set all_raws {raw_dead_min min raw_dead_max max raw_dead_30 30}
+
+# The min deck's second pulse is the longer and the max deck's the shorter, so each row takes the second.
 test raw-post-figures {the post script on the logs the decks wrote} -body {
-    set figures [run_post [post_folder figures $both_raws "$logs(raw_dead_min)$logs(raw_dead_max)"]]
-    list [dict keys $figures] [near [dict get $figures dead_raw_min_ns] 1.1 1e-6] \
-        [near [dict get $figures dead_raw_max_ns] 6.1 1e-6] [dict get $figures raw_agree_pct]
-} -result {{dead_raw_min_ns dead_raw_max_ns raw_agree_pct} 1 1 0.0000}
+    set figures [run_post [post_folder figures $all_raws "$logs(raw_dead_min)$logs(raw_dead_max)$logs(raw_dead_30)"]]
+    list [dict keys $figures] [widths $figures min max min_first min_second max_first max_second 30_first 30_second] \
+        [dict get $figures raw_agree_pct]
+} -result {{dead_raw_min_ns dead_raw_max_ns dead_raw_min_first_ns dead_raw_min_second_ns dead_raw_max_first_ns dead_raw_max_second_ns dead_raw_30_first_ns dead_raw_30_second_ns raw_agree_pct} {3.1000 1.1000 1.1000 3.1000 6.1000 1.1000 2.0000 2.2000} 0.0000}
+
+test raw-post-swapped {the min run with the longer pulse first and the max run with the shorter first} -body {
+    set log [spice::slurp [file join $cases raw_dead_swapped.txt]]
+    set figures [run_post [post_folder swapped {raw_dead_max min raw_dead_min max raw_dead_30 30} $log]]
+    list [widths $figures min max min_first max_first] [dict get $figures raw_agree_pct]
+} -result {{6.1000 1.1000 6.1000 1.1000} 0.0000}
 
 foreach run {min max} {
-    test raw-post-agree-$run-off "the $run run disagrees by 10 % of the larger and the other by 5 %" -body {
+    test raw-post-agree-$run-off "the second pulse of the $run run disagrees by 10 % of the larger and the rest by 5 %" -body {
         set log [spice::slurp [file join $cases raw_dead_${run}_off.txt]]
-        dict get [run_post [post_folder ${run}_off $both_raws $log]] raw_agree_pct
+        dict get [run_post [post_folder ${run}_off $all_raws $log]] raw_agree_pct
     } -result 9.0909
 }
 
-test raw-post-stuck {OUT never falls in the max run, so 0 is printed for that minimum row} -body {
-    set figures [run_post [post_folder stuck {raw_dead_min min raw_dead_stuck max} $hand_log]]
-    list [dict get $figures dead_raw_min_ns] [dict get $figures dead_raw_max_ns]
-} -result {1.1 0}
+test raw-post-not-at-rest {not at rest before the second trigger at VSS, where the bench prints the window} -body {
+    set log [with [with [with $hand_log rest_min_second 0] dead_min_second_ns 10] dead_min_ns 10]
+    set figures [run_post [post_folder not_at_rest $all_raws $log]]
+    list [widths $figures min min_first min_second] [dict get $figures raw_agree_pct]
+} -result {{10.0000 1.1000 10.0000} 0.0000}
 
-test raw-post-no-rise {OUT never reaches half a 5 V supply, so the min run prints its window and the max run 0} -body {
-    set figures [run_post [post_folder no_rise $both_raws $hand_log] 5]
-    list [dict get $figures dead_raw_min_ns] [dict get $figures dead_raw_max_ns]
-} -result {10 0}
+test raw-post-rest-held {a width printed for a pixel not at rest disagrees with the 0 that the raw file gives} -body {
+    set figures [run_post [post_folder rest_held $all_raws [with $hand_log rest_max_first 0]]]
+    list [widths $figures max_first] [dict get $figures raw_agree_pct]
+} -result {0.0000 100.0000}
+
+test raw-post-unpaced {a second fall outside its span at I_30, where the bench prints the window} -body {
+    set log [with [with $hand_log paced_30_second 0] dead_30_second_ns 10]
+    set figures [run_post [post_folder unpaced $all_raws $log]]
+    list [widths $figures 30_first 30_second] [dict get $figures raw_agree_pct]
+} -result {{2.0000 10.0000} 0.0000}
+
+# The second pulse at I_30 falls 3.25 ns after its trigger.
+foreach {name window result} {past 3.24 {2.0000 3.2400} inside 3.26 {2.0000 2.2000}} {
+    test raw-post-window-$name "a window of $window ns at I_30" -body {
+        widths [run_post [post_folder window_$name $all_raws [with $hand_log window_30_ns $window]]] 30_first 30_second
+    } -result $result
+}
+
+test raw-post-stuck {OUT never falls in the max run, so 0 is printed for that minimum row} -body {
+    widths [run_post [post_folder stuck {raw_dead_min min raw_dead_stuck max raw_dead_30 30} $hand_log]] \
+        min max max_first max_second
+} -result {3.1000 0.0000 0.0000 0.0000}
+
+test raw-post-no-rise {OUT never reaches half a 5 V supply, so the max run prints 0 and the others their windows} -body {
+    widths [run_post [post_folder no_rise $all_raws $hand_log] 5] min max 30_first 30_second
+} -result {10.0000 0.0000 10.0000 10.0000}
 
 test raw-post-after-trigger {a pulse that ends before the trigger is passed over} -body {
-    set log [regsub -line {^trigger_ns.*$} $hand_log "trigger_ns = 3.0"]
-    dict get [run_post [post_folder after_trigger $both_raws $log]] dead_raw_min_ns
-} -result 3.1
+    widths [run_post [post_folder after_trigger $all_raws [with $hand_log trigger_ns 3.0]]] min_first
+} -result 3.1000
 
 test raw-post-missing-trigger {the log prints no trigger_ns} -body {
-    run_post [post_folder missing_trigger $both_raws [regsub -line {^trigger_ns.*$} $hand_log ""]]
+    run_post [post_folder missing_trigger $all_raws [regsub -line {^trigger_ns.*$} $hand_log ""]]
 } -returnCodes error -result {dead_raw: run.log prints no trigger_ns}
 
-test raw-post-missing-raw {the max raw file is missing} -body {
-    run_post [post_folder missing_raw {raw_dead_min min} $hand_log]
-} -returnCodes error -match glob -result {dead_raw: raw: no raw file */post_missing_raw/deadtime_max.raw}
+test raw-post-missing-again {the log prints no again_30_ns} -body {
+    run_post [post_folder missing_again $all_raws [regsub -line {^again_30_ns.*$} $hand_log ""]]
+} -returnCodes error -result {dead_raw: run.log prints no again_30_ns}
+
+test raw-post-missing-raw {the raw file of the run at I_30 is missing} -body {
+    run_post [post_folder missing_raw {raw_dead_min min raw_dead_max max} $hand_log]
+} -returnCodes error -match glob -result {dead_raw: raw: no raw file */post_missing_raw/deadtime_30.raw}
 
 test raw-post-truncated-raw {the min raw file is cut short} -body {
-    set folder [post_folder truncated_raw $both_raws $hand_log]
+    set folder [post_folder truncated_raw $all_raws $hand_log]
     truncate [file join $folder deadtime_min.raw]
     run_post $folder
 } -returnCodes error -match glob -result {dead_raw: raw: deadtime_min.raw plot 1 is truncated: *}
 
 test raw-post-missing-line {the log prints no dead_max_ns} -body {
-    run_post [post_folder missing_line $both_raws [regsub -line {^dead_max_ns.*$} $hand_log ""]]
+    run_post [post_folder missing_line $all_raws [regsub -line {^dead_max_ns.*$} $hand_log ""]]
 } -returnCodes error -result {dead_raw: run.log prints no dead_max_ns}
 
 test raw-post-missing-window {the log prints no window_min_ns} -body {
-    run_post [post_folder missing_window $both_raws [regsub -line {^window_min_ns.*$} $hand_log ""]]
+    run_post [post_folder missing_window $all_raws [regsub -line {^window_min_ns.*$} $hand_log ""]]
 } -returnCodes error -result {dead_raw: run.log prints no window_min_ns}
 
-test raw-post-twice {the log prints dead_min_ns twice} -body {
-    run_post [post_folder twice $both_raws "${hand_log}dead_min_ns = 2.0\n"]
-} -returnCodes error -result {dead_raw: run.log prints dead_min_ns more than once}
+test raw-post-rest-half {the log prints a rest flag as neither 0 nor 1} -body {
+    run_post [post_folder rest_half $all_raws [with $hand_log rest_min_first 0.5]]
+} -returnCodes error -result {dead_raw: run.log prints rest_min_first as 0.5, not 0 or 1}
+
+test raw-post-paced-word {the log prints a paced flag as a word} -body {
+    run_post [post_folder paced_word $all_raws [with $hand_log paced_max_second yes]]
+} -returnCodes error -result {dead_raw: run.log prints paced_max_second as yes, not a number}
+
+test raw-post-twice {the log prints dead_min_second_ns twice} -body {
+    run_post [post_folder twice $all_raws "${hand_log}dead_min_second_ns = 2.0\n"]
+} -returnCodes error -result {dead_raw: run.log prints dead_min_second_ns more than once}
 
 test raw-post-no-log {no file in the folder prints dead_min_ns} -body {
-    run_post [post_folder no_log $both_raws "Circuit: deadtime\n"]
+    run_post [post_folder no_log $all_raws "Circuit: deadtime\n"]
 } -returnCodes error -match glob -result {dead_raw: no file in */post_no_log prints dead_min_ns}
 
 test raw-post-two-logs {two files print dead_min_ns} -body {
-    set folder [post_folder two_logs $both_raws $hand_log]
+    set folder [post_folder two_logs $all_raws $hand_log]
     spice::write [file join $folder other.log] $hand_log
     run_post $folder
 } -returnCodes error -match glob -result {dead_raw: several files in * print dead_min_ns: */other.log, */run.log}
 
 test raw-post-no-supply {SIGNOFF_VDD is not a number} -body {
-    run_post [post_folder no_supply $both_raws $hand_log] 1.8V
+    run_post [post_folder no_supply $all_raws $hand_log] 1.8V
 } -returnCodes error -result {dead_raw: SIGNOFF_VDD is 1.8V, not a positive number}
 
 # QUENCH POST SCRIPT
