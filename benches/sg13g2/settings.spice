@@ -11,6 +11,10 @@
 .param i_300=2.12u
 .param i_hold_min=1.04u
 
+* RSTN PULSE
+* The width that the datasheet states. The modes bench pulses RSTN for it during a dead time.
+.param rstn_width=1n
+
 * WINDOWS
 .param window_min=12n
 .param window_max=2.4u
