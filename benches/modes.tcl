@@ -51,6 +51,10 @@ set plateau_step 100e-12
 set pace_before 1e-9
 set pace_after 500e-12
 set retry_span 10e-9
+set rstn_delay 20e-9        ;# from OUT rising in the reference run to RSTN falling
+set rearm_bound 20e-9       ;# from RSTN rising to OUT falling, for a pixel that re-armed
+set rearm_rest 10e-9        ;# at rest from that bound to the next trigger
+set pace_settle 5e-9        ;# paced after RSTN rises and after the next trigger
 # Outside the paced spans the step is capped at 100 ps at the shortest setting and at 2 ns at the longest, whose
 # runs are mostly the slow ramp of DLY. In a trial on SG13G2 at slow_hot a cap of 1 ns gave the same figures and
 # took a fifth longer.
@@ -112,7 +116,7 @@ proc simulate {name parameters {spans {}}} {
     set waves [dict create]
     foreach {key vector} {time time a v(va) out v(out) rstn v(rstn) reset v(xdut.reset)
             current i(v.xspad.vavalanche) excess v(excess_at) series v(series_at) latch v(latch_at)
-            window v(window_at)} {
+            window v(window_at) rstn_width v(rstn_width_at)} {
         if {[catch {raw::vector $plot $vector} values]} { fail $values }
         dict set waves $key $values
     }
@@ -121,51 +125,6 @@ proc simulate {name parameters {spans {}}} {
 }
 
 # WAVEFORM MEASURES
-proc first {crossings} {
-    if {![llength $crossings]} { return "" }
-    lindex $crossings 0
-}
-
-proc edge {waves key level direction from} {
-    first [raw::crossings [dict get $waves time] [dict get $waves $key] $level $direction $from]
-}
-
-# Linear interpolation between the samples on either side of the time.
-proc value_at {waves key time} {
-    set times [dict get $waves time]
-    set values [dict get $waves $key]
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$time <= [lindex $times 0]} { return [lindex $values 0] }
-    if {$time >= [lindex $times $high]} { return [lindex $values $high] }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} { return $v1 }
-    expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
-}
-
-# The largest value over a span, with its time; abs takes the magnitude.
-proc largest {waves key from to {magnitude 0}} {
-    set best -Inf
-    set when ""
-    foreach time [dict get $waves time] value [dict get $waves $key] {
-        if {$time < $from} { continue }
-        if {$time > $to} { break }
-        if {$magnitude} { set value [expr {abs($value)}] }
-        if {$value > $best} {
-            set best $value
-            set when $time
-        }
-    }
-    list $best $when
-}
-
 proc stop_time {waves} { lindex [dict get $waves time] end }
 
 # The largest of each key over the span before the trigger, and whether every one stays below a tenth of VDD.
@@ -175,7 +134,7 @@ proc rest {waves keys trigger} {
     set levels [dict create]
     set quiet 1
     foreach key $keys {
-        set level [lindex [largest $waves $key $from $trigger] 0]
+        set level [lindex [grid::largest $waves $key $from $trigger] 0]
         dict set levels $key $level
         if {$level == -Inf || $level >= 0.1 * $vdd} { set quiet 0 }
     }
@@ -188,16 +147,16 @@ proc rest {waves keys trigger} {
 proc edges {waves} {
     global trigger vdd
     set half [expr {$vdd / 2.0}]
-    set up [edge $waves out $half rising $trigger]
-    set down [expr {$up eq "" ? "" : [edge $waves out $half falling $up]}]
-    set rise [edge $waves reset $half rising $trigger]
-    set fall [expr {$rise eq "" ? "" : [edge $waves reset $half falling $rise]}]
-    set released [edge $waves rstn $half rising 0]
+    set up [grid::edge $waves out $half rising $trigger]
+    set down [expr {$up eq "" ? "" : [grid::edge $waves out $half falling $up]}]
+    set rise [grid::edge $waves reset $half rising $trigger]
+    set fall [expr {$rise eq "" ? "" : [grid::edge $waves reset $half falling $rise]}]
+    set released [grid::edge $waves rstn $half rising 0]
     set recharged ""
     if {$rise ne ""} {
-        set rest [value_at $waves a $trigger]
-        set top [lindex [largest $waves a $trigger $rise] 0]
-        set recharged [edge $waves a [expr {$rest + 0.1 * ($top - $rest)}] falling $rise]
+        set rest [grid::value_at $waves a $trigger]
+        set top [lindex [grid::largest $waves a $trigger $rise] 0]
+        set recharged [grid::edge $waves a [expr {$rest + 0.1 * ($top - $rest)}] falling $rise]
     }
     dict create out_up $up out_down $down reset_rise $rise reset_fall $fall recharged $recharged rstn_rise $released
 }
@@ -236,23 +195,23 @@ proc inside {found spans} {
 # with the step before it, so the paced start only ever moves earlier, and the steps before it stay as they were.
 proc reference {setting parameters} {
     global trigger pace_before excess
-    set values [dict merge $parameters [dict create trigger $trigger again 1 \
+    set values [dict merge $parameters [dict create trigger $trigger again 1 rstn_at 1 \
         window "{select < 1 ? window_min : window_max}" stop "{trigger + window}"]]
     set waves [simulate reference_${setting}_rough $values]
     set used [lindex [dict get $waves excess] 0]
     if {$excess ne "" && abs($used - $excess) > 1e-6} { fail "the deck ran at ve $used, not $excess" }
-    set result [dict create window [lindex [dict get $waves window] 0]]
+    set result [dict create window [lindex [dict get $waves window] 0] rstn_width [lindex [dict get $waves rstn_width] 0]]
     lassign [rest $waves {a out reset} $trigger] quiet levels
     if {!$quiet} { return [dict merge $result [dict create levels $levels]] }
     set found [edges $waves]
     set start Inf
     for {set pass 1} {$pass <= 3} {incr pass} {
-        if {[llength [missing $found]]} { return [dict merge $result $found] }
+        if {[llength [missing $found]]} { return [dict merge $result $found [dict create waves $waves]] }
         set start [expr {min($start, [dict get $found reset_rise] - $pace_before)}]
         set spans [paced_spans $found $start]
         set waves [simulate reference_$setting $values $spans]
         set found [edges $waves]
-        if {[llength [missing $found]]} { return [dict merge $result $found] }
+        if {[llength [missing $found]]} { return [dict merge $result $found [dict create waves $waves]] }
         if {[inside $found $spans]} {
             return [dict merge $result $found [dict create waves $waves spans $spans passes $pass]]
         }
@@ -262,17 +221,18 @@ proc reference {setting parameters} {
 
 # CASES
 # A case runs from rest with the first trigger at 10 ns and a second at its instant, until four dead times of
-# its setting after the instant. The case during RSTN has its only trigger at 1 ns.
+# its setting after the instant. The case during RSTN has its only trigger at 1 ns. An rstn_at of 1 s puts the
+# pulse of RSTN in a dead time past the end of every run but its own case.
 proc run_case {setting parameters reference from step during_rstn index} {
     global trigger reset_trigger fine vdd rest_span rest_current pace_step pace_after
     set instant [expr {$from + $step * $fine}]
     set dead [dict get $reference dead]
     set stop [expr {$instant + 4 * $dead}]
     if {$during_rstn} {
-        set values [dict create trigger $reset_trigger again 1 stop $stop]
+        set values [dict create trigger $reset_trigger again 1 rstn_at 1 stop $stop]
         set spans [list [list [expr {$instant / 2}] [expr {[dict get $reference rstn_rise] + $pace_after}] $pace_step]]
     } else {
-        set values [dict create trigger $trigger again $instant stop $stop]
+        set values [dict create trigger $trigger again $instant rstn_at 1 stop $stop]
         set spans [dict get $reference spans]
     }
     set waves [simulate [format %s_%03d $setting $index] [dict merge $parameters $values] $spans]
@@ -290,32 +250,32 @@ proc run_case {setting parameters reference from step during_rstn index} {
 
     # A case is meant to avalanche when the branch current at its instant in the reference run would exceed the
     # latch current.
-    set anode [value_at [dict get $reference waves] a $instant]
+    set anode [grid::value_at [dict get $reference waves] a $instant]
     set threshold [expr {[lindex [dict get $waves excess] 0] - $latch * [lindex [dict get $waves series] 0]}]
     set case [dict create setting $setting step $step instant $instant rstn $during_rstn anode $anode \
         meant [expr {$anode < $threshold}] raw [dict get $waves raw] during_reset 0 late "" rest $quiet levels $levels]
 
     # The trigger edge starts 5 ps before the instant.
     set onset [expr {$instant - 5e-12}]
-    lassign [largest $waves current $onset $end] peak peak_time
+    lassign [grid::largest $waves current $onset $end] peak peak_time
     dict set case peak $peak
     dict set case avalanche [expr {$peak > $latch}]
     if {[dict get $case avalanche]} {
-        set start [edge $waves current $latch rising $onset]
+        set start [grid::edge $waves current $latch rising $onset]
         if {$start eq ""} { set start $onset }
         if {$during_rstn} {
-            dict set case during_reset [expr {[value_at $waves rstn $start] < $half}]
-            set release [edge $waves rstn $half rising $start]
+            dict set case during_reset [expr {[grid::value_at $waves rstn $start] < $half}]
+            set release [grid::edge $waves rstn $half rising $start]
         } else {
-            dict set case during_reset [expr {[value_at $waves reset $start] > $half}]
-            set release [edge $waves reset $half falling $start]
+            dict set case during_reset [expr {[grid::value_at $waves reset $start] > $half}]
+            set release [grid::edge $waves reset $half falling $start]
         }
         if {[dict get $case during_reset]} {
             # The quench ends at the last fall below a tenth of the peak, so a current that dips and rises
             # again is not taken as quenched. One that has ended before RESET falls counts as 0.
             set tenth [expr {0.1 * $peak}]
             set falls [raw::crossings [dict get $waves time] [dict get $waves current] $tenth falling $peak_time]
-            if {$release eq "" || ![llength $falls] || [value_at $waves current $end] >= $tenth} {
+            if {$release eq "" || ![llength $falls] || [grid::value_at $waves current $end] >= $tenth} {
                 dict set case late [expr {4 * $dead * 1e12}]
             } else {
                 dict set case late [expr {max(0.0, ([lindex $falls end] - $release) * 1e12)}]
@@ -325,13 +285,36 @@ proc run_case {setting parameters reference from step during_rstn index} {
 
     # REST AT THE END
     set rest_from [expr {$end - $rest_span}]
-    dict set case a_end [lindex [largest $waves a $rest_from $end] 0]
-    dict set case reset_end [lindex [largest $waves reset $rest_from $end] 0]
-    dict set case current_end [lindex [largest $waves current $rest_from $end 1] 0]
+    dict set case a_end [lindex [grid::largest $waves a $rest_from $end] 0]
+    dict set case reset_end [lindex [grid::largest $waves reset $rest_from $end] 0]
+    dict set case current_end [lindex [grid::largest $waves current $rest_from $end 1] 0]
     dict set case stuck [expr {[dict get $case a_end] >= 0.1 * $vdd || [dict get $case reset_end] >= 0.1 * $vdd
         || [dict get $case current_end] >= $rest_current}]
     dict set case failed [expr {[dict get $case meant] && ![dict get $case avalanche]}]
     return $case
+}
+
+# RSTN IN A DEAD TIME
+# RSTN falls rstn_delay after OUT rises in the reference run and stays low for the width in the kit's settings.
+# The trigger after it comes rearm_rest after the bound, and the run lasts four dead times past that trigger.
+# The spans from RSTN falling until pace_settle after it rises, and around the trigger, are paced at pace_step,
+# and the time between at plateau_step, so the bound is read at the same step in every run.
+proc run_rstn {setting parameters reference index} {
+    global trigger vdd rstn_delay rearm_bound rearm_rest pace_settle rest_span rest_current pace_step plateau_step \
+        pace_before
+    set fall [expr {[dict get $reference out_up] + $rstn_delay}]
+    set rise [expr {$fall + [dict get $reference rstn_width]}]
+    set again [expr {$rise + $rearm_bound + $rearm_rest}]
+    set settled [expr {$rise + $pace_settle}]
+    set spans [list [list [expr {$fall - $pace_before}] $settled $pace_step] \
+        [list $settled [expr {$again - $pace_before}] $plateau_step] \
+        [list [expr {$again - $pace_before}] [expr {$again + $pace_settle}] $pace_step]]
+    set values [dict create trigger $trigger again $again rstn_at $fall stop [expr {$again + 4 * [dict get $reference dead]}]]
+    set waves [simulate [format %s_%03d_rstn $setting $index] [dict merge $parameters $values] $spans]
+    lassign [rest $waves {a out reset} $trigger] quiet levels
+    set limits [dict create vdd $vdd from $trigger bound $rearm_bound again $again dead_end [dict get $reference out_down] \
+        latch [lindex [dict get $waves latch] 0] rest_current $rest_current rest_span $rest_span]
+    dict merge [grid::rearm $waves $limits] [dict create rest $quiet levels $levels raw [dict get $waves raw]]
 }
 
 proc levels {levels} {
@@ -351,16 +334,24 @@ proc outcome {case} {
 # not, stuck or not, failed or not), to keep CI within its budget. On the plateau A is held at VSS by M4 and only
 # DLY moves, so every instant there ends alike until RESET falls, and the refinement finds that fall. The whole
 # 20 ps grid at every corner is a crossings run outside CI.
+# The width of the reset pulse is read in each reference run, and a run without both edges of RESET, or not at
+# rest before its trigger, gives its window. The case with RSTN low in a dead time runs at the longest setting.
 set stuck 0
 set late 0.0
 set late_case ""
 set figures [dict create]
+set widths [dict create]
 set lines {}
 set table {}
 foreach {setting parameters} $settings {
     set reference [reference $setting $parameters]
     set window [dict get $reference window]
-    set absent [missing [dict remove $reference window waves spans passes levels]]
+    if {[dict exists $reference levels]} {
+        dict set widths $setting $window
+    } else {
+        dict set widths $setting [grid::pulse_width [dict get $reference waves] reset [expr {$vdd / 2.0}] $trigger $window]
+    }
+    set absent [missing [dict remove $reference window rstn_width waves spans passes levels]]
     if {[dict exists $reference levels] || [llength $absent]} {
         set stuck 1
         set late [expr {max($late, $window * 1e12)}]
@@ -371,6 +362,10 @@ foreach {setting parameters} $settings {
             lappend lines "modes: the reference run at the $setting setting has no [join $absent {, }], so no case ran"
         }
         foreach key {dead reset_rise reset_fall recharged} { dict set figures ${key}_${setting}_ns [expr {$window * 1e9}] }
+        if {$setting eq "longest"} {
+            dict set figures rstn_rearmed 0
+            foreach key {rstn_width rstn_rearm} { dict set figures ${key}_ns [expr {$window * 1e9}] }
+        }
         continue
     }
     dict set reference dead [expr {[dict get $reference out_down] - [dict get $reference out_up]}]
@@ -441,6 +436,32 @@ foreach {setting parameters} $settings {
             [dict get $case avalanche] [dict get $case during_reset] [expr {[dict get $case peak] * 1e6}] \
             [expr {[dict get $case late] eq "" ? "-" : [format %.1f [dict get $case late]]}] [dict get $case stuck]]
     }
+
+    if {$setting eq "longest"} {
+        set rstn [run_rstn $setting $parameters $reference [incr index]]
+        dict incr counts cases
+        set name "the case with RSTN low in the dead time"
+        if {![dict get $rstn rest]} {
+            set stuck 1
+            if {$late_case eq "" || $window * 1e12 > $late} {
+                set late [expr {max($late, $window * 1e12)}]
+                set late_case $name
+            }
+            lappend lines "modes: $name is not at rest before its trigger ([levels [dict get $rstn levels]])"
+        }
+        foreach fault [dict get $rstn faults] { lappend lines "modes: in $name, $fault" }
+        set rearmed [expr {[dict get $rstn rest] && ![llength [dict get $rstn faults]]}]
+        if {$rearmed} {
+            file delete [dict get $rstn raw]
+        } else {
+            set stuck 1
+        }
+        dict set figures rstn_rearmed $rearmed
+        dict set figures rstn_width_ns [expr {[dict get $rstn rise] eq "" ? $window * 1e9
+            : ([dict get $rstn rise] - [dict get $rstn fall]) * 1e9}]
+        dict set figures rstn_rearm_ns [expr {[dict get $rstn rearm] eq "" ? $window * 1e9 : [dict get $rstn rearm] * 1e9}]
+    }
+
     dict set figures dead_${setting}_ns [expr {[dict get $reference dead] * 1e9}]
     foreach key {reset_rise reset_fall recharged} {
         dict set figures ${key}_${setting}_ns [expr {[dict get $reference $key] * 1e9}]
@@ -458,6 +479,8 @@ if {[llength $fallbacks]} {
 if {$late_case ne ""} { puts "modes: the latest quench is that of $late_case" }
 puts "stuck = $stuck"
 puts "late_quench_ps = [format %.2f $late]"
+puts "reset_ns = [format %.4f [expr {[grid::widest [dict values $widths]] * 1e9}]]"
+dict for {setting width} $widths { puts "reset_${setting}_ns = [format %.4f [expr {$width * 1e9}]]" }
 puts "cases = [dict get $counts cases]"
 puts "reset_cases = [dict get $counts reset_cases]"
 puts "refined_intervals = [dict get $counts refined]"
