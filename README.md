@@ -86,7 +86,7 @@ The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS 
 | schematic, subcircuit aqr_pixel with ports VA VHOLD RSTN OUT VDD VSS | cells/aqr_pixel/sky130.spice, sg13g2.spice |
 | sizes, held to the schematics by tests/pixel.test | cells/aqr_pixel/sizes_KIT.tcl |
 | SPAD macromodel, subcircuit spad with pins anode and cathode | models/spad_KIT.spice |
-| testbenches quench, recharge, deadtime, deadmc, energy, leak, settings and modes, run by signoff | benches/*.sp and benches/modes.tcl (its trigger grid in tools/grid.tcl), with bias currents and the VHOLD replica in benches/KIT/settings.spice |
+| testbenches quench, recharge, deadtime, deadmc, energy, leak, settings and modes, run by signoff | benches/*.sp and benches/modes.tcl (its trigger grid and waveform measures in tools/grid.tcl), with bias currents and the VHOLD replica in benches/KIT/settings.spice |
 | layout on sky130, placed and routed from the primitives, with its floorplan, area and extracted loads in doc/layout.md | cells/aqr_pixel/layout.tcl |
 | raw-file reader and the post scripts of the deadtime and quench benches, which measure OUT again from the raw file | tools/raw.tcl, tools/post.tcl, tools/dead_raw.tcl, tools/quench_raw.tcl |
 | device characterisation, hand sizing, the dead-time comparison and the sweep over the bias current | sizing/, doc/sizing.md |

@@ -486,6 +486,10 @@ The sizes for a 2 kohm SPAD (SPAD series resistance, above) cost margin against 
 
 The modes bench (benches/modes.tcl, a command that signoff runs once per corner and Ve) first runs one event at the shortest setting (VHOLD at VSS) and at the longest (I_HOLD_MIN) and measures RESET's edges and the end of recharge in that same run. It then fires a second trigger at instants from 100 ps before RESET rises to 100 ps after the later of the end of recharge and RESET's fall, because RESET stays high for 3 to 7 ns after recharge while M7 discharges DLY. At tt the shortest setting takes every 20 ps up to 100 ps after recharge, and the rest of the span every 100 ps. Elsewhere the first grid is 100 ps apart up to 100 ps after recharge and 500 ps apart over the RESET plateau, where M4 holds A at VSS and every instant ends alike. Wherever two neighbouring instants end differently (at rest or not, avalanche or not, starting during RESET or not, stuck or not, failed or not), the grid is refined to 100 ps and then to 20 ps (tools/grid.tcl). One more case triggers while RSTN is low, and counts from RSTN's rise. Every run, the reference included, first checks that the pixel is at rest over the nanosecond before its first trigger (A, OUT and RESET below a tenth of VDD, with RESET left out for the case during RSTN). Each case runs four dead times past its instant, and stuck is 1 if the pixel is not at rest before its trigger or at its end, or if a case meant to avalanche did not. A run that is not at rest before its trigger also sets late_quench to the window length. On the extracted sky130 netlist a run takes 124 cases at tt and 33 to 48 at the other corners, where the 100 ps grid took 76 to 82, and every instant held by both grids gives the same row. The RSTN case sets late_quench at every corner; the cases during the reset pulse end 20 to 246 ps after RESET falls. On SG13G2 a long case sometimes stops with a timestep too small in the kit diode of the SPAD as RESET rises in the event after the case; the bench reruns it with that stretch paced, at most twice. The full 20 ps grid at every corner is left for the crossings run outside CI.
 
+At the longest setting one more run pulls RSTN low in the dead time, for rstn_width of benches/KIT/settings.spice (1 ns on both kits), which is the width that the datasheet states. RSTN falls through half of VDD 20 ns after OUT rises in the reference run of the same corner and Ve, with edges of 100 ps, and a second trigger follows 30 ns after RSTN rises. The pixel counts as re-armed when OUT falls within 20 ns of RSTN rising, A, OUT and RESET then stay below a tenth of VDD with no avalanche current until the trigger, that trigger avalanches and quenches (A above 90 % of VDD), and the pixel is at rest four dead times later. Otherwise stuck is 1 (L23). The bound of 20 ns lies far inside the dead time of the longest setting, so a pixel that RSTN did not re-arm cannot pass by reaching the end of its dead time, and the case fails when the reference dead time ends within the bound. The spans from RSTN falling to 5 ns after it rises and around the trigger are paced at pace_step, and the time between at plateau_step. The bench also prints reset_ns, the wider of the two reference runs' reset pulses (RESET above half of VDD), for the own row reset_window (L24). A reference run without both edges of RESET, or not at rest before its trigger, gives its window instead.
+
+On the extracted sky130 netlist the 1 ns pulse re-arms the pixel at tt and slow_cold at both Ve, with OUT falling 0.38 and 2.29 ns after RSTN rises, and reset_ns is 1.11 ns at tt and 1.70 ns at slow_cold. A scratch sweep of the width in 0.1 ns steps (trigger at 10 ns, I_HOLD_MIN, RSTN falling at 30 ns, paced at 10 ps) found the shortest width that re-arms to be 0.6 ns at tt, 0.9 ns at slow_cold, 0.8 ns at slow_hot, 0.5 ns at fast_cold and 0.6 ns at fast_hot, alike at both Ve. At slow_cold and slow_hot the same limits came out with a 2 ps pace, and with RSTN falling at 600 ns. A shorter pulse leaves A at VDD and OUT high until the dead time ends, so the stated 1 ns holds 0.1 ns of margin at slow_cold. The same scratch runs put the reset pulse at 0.81 to 1.70 ns over the five corners. The run with RSTN adds about 7 s to a bench run of 160 to 215 s.
+
 Before the keeper M11 the same bench found two stuck states on sky130: at slow_cold and Ve = 1.0, triggers 100 to 220 ps after RESET rose left A near 0.45 V, and at fast_hot the pixel fired on its own about 250 ns after every recharge. Neither appears with the keeper.
 
 The benches use Gear integration ([spice] options of both configurations). The quench bench caps its step at 2 ps: at 10 ps the voltage definition at sky130 slow_cold came out 204 ps under Gear and 191 ps under the trapezoidal rule, against 196 ps for both at 2 ps. The other benches hold their step at 10 ps over the edges that their figures or their firing depend on and let it grow elsewhere, and a check outside CI holds each at the worst corner of its row within 2 % of a 2 ps reference with the same firing (Time steps of the benches). The recharge bench capped its step at 100 ps before; near the firing threshold that step decided whether the avalanche became an event.
