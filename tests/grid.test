@@ -97,12 +97,13 @@ proc case_waves {names {variant ""}} {
     set waves [dict create time [lmap time $times { expr {$time * 1e-9} }]]
     dict for {key points} $corners {
         set scale [expr {$key eq "current" ? 1e-6 : 1.0}]
-        dict set waves $key [lmap time $times { Line $points $time $scale }]
+        dict set waves $key [lmap time $times { piecewise $points $time $scale }]
     }
     return $waves
 }
 
-proc Line {points time scale} {
+# The value of a piecewise-linear line at a time, scaled. A value that is no number is taken as it stands.
+proc piecewise {points time scale} {
     foreach {t0 v0} [lrange $points 0 1] break
     foreach {t1 v1} [lrange $points 2 end] {
         if {$time <= $t1} {
@@ -114,10 +115,6 @@ proc Line {points time scale} {
         set v0 $v1
     }
     expr {$v0 * $scale}
-}
-
-proc reset_width {name} {
-    grid::pulse_width [dict create reset [dict get [case_waves [list reset]] $name]] reset 0.9 10e-9 12e-9
 }
 
 # RESET PULSE
