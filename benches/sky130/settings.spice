@@ -13,7 +13,7 @@
 
 * RSTN PULSE
 * The width that the datasheet states. The modes bench pulses RSTN for it during a dead time.
-.param rstn_width=1n
+.param rstn_width=1.5n
 
 * WINDOWS
 .param window_min=12n
