@@ -56,7 +56,7 @@ proc pick {figures args} {
 }
 
 # DEADTIME
-# The stand-in's windows are 12 ns at VSS and 40 ns at I_HOLD_MIN, and the bench's is 120 ns at I_30.
+# The stand-in's windows are 12 ns at VSS and 40 ns at I_HOLD_MIN, and the bench's is 60 ns at I_30.
 test deadtime-second-longer {the row at VSS takes the second event, the row at I_HOLD_MIN the first} -body {
     set figures [bench deadtime second_longer 5 6]
     pick $figures dead_min_ns dead_min_first_ns dead_min_second_ns dead_max_ns dead_max_first_ns dead_max_second_ns \
@@ -77,14 +77,14 @@ test deadtime-second-missing {a second event that outlasts every window} -body {
     set figures [bench deadtime second_missing 5 200]
     pick $figures dead_min_ns dead_min_first_ns dead_max_ns dead_max_first_ns repeat_ns dead_30_second_ns fired_min \
         rest_min_second
-} -result {12.000000 5.000000 0.000000 5.000000 120.000000 120.000000 0.000000 1.000000}
+} -result {12.000000 5.000000 0.000000 5.000000 60.000000 60.000000 0.000000 1.000000}
 
 # OUT is still high at every second trigger, so no second event finds the pixel at rest.
 test deadtime-not-at-rest {a first event that outlasts every window} -body {
     set figures [bench deadtime not_at_rest 130 5]
     pick $figures dead_min_ns dead_max_ns repeat_ns rest_min_second rest_max_second rest_30_second \
         dead_min_second_ns dead_max_second_ns dead_30_second_ns
-} -result {12.000000 0.000000 120.000000 0.000000 0.000000 0.000000 12.000000 0.000000 120.000000}
+} -result {12.000000 0.000000 60.000000 0.000000 0.000000 0.000000 12.000000 0.000000 60.000000}
 
 test deadtime-paced {every fall lies in its span at I_HOLD_MIN and I_30} -body {
     pick [bench deadtime second_longer 5 6] paced_max_first paced_max_second paced_30_first paced_30_second
