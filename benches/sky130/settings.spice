@@ -6,10 +6,10 @@
 
 * BIAS CURRENTS INTO THE REPLICA
 * Set by sizing/sweep.tcl (make sweep) from the dead times at tt, on the extracted netlist of the layout.
-.param i_30=38.64u
-.param i_40=28.42u
-.param i_300=3.605u
-.param i_hold_min=1.344u
+.param i_30=39u
+.param i_40=28.69u
+.param i_300=3.616u
+.param i_hold_min=1.346u
 
 * RSTN PULSE
 * The width that the datasheet states. The modes bench pulses RSTN for it during a dead time.

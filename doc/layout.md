@@ -79,10 +79,10 @@ Capacitance of each net at rest, tt, from `tclsh sizing/loads.tcl sky130` (fF):
 
 | Net | Gates | Diffusion | SPAD | Wire by hand | Total by hand | AC, schematic | AC, extracted | AC, extracted less schematic | Extracted capacitors | Hand within 35 % of extracted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| VA | 30.6 | 6.8 | 32.4 | 5.5 | 75.3 | 56.7 | 70.1 | 13.4 | 13.7 | yes |
-| SENSE | 17.8 | 12.2 | 0.0 | 7.0 | 36.9 | 21.2 | 46.1 | 24.9 | 24.8 | yes |
+| VA | 30.6 | 6.8 | 32.4 | 5.5 | 75.3 | 56.9 | 70.3 | 13.3 | 13.6 | yes |
+| SENSE | 17.1 | 12.2 | 0.0 | 7.2 | 36.5 | 21.2 | 46.5 | 25.4 | 25.3 | yes |
 | DLY | 71.8 | 2.0 | 0.0 | 4.2 | 78.0 | 73.2 | 83.7 | 10.5 | 11.7 | yes |
-| RESET | 10.1 | 3.9 | 0.0 | 2.1 | 16.2 | 14.2 | 20.4 | 6.3 | 8.1 | yes |
+| RESET | 10.1 | 5.3 | 0.0 | 2.1 | 17.6 | 18.2 | 24.5 | 6.3 | 8.5 | yes |
 
 <!-- end of loads sky130 -->
 
