@@ -9,8 +9,8 @@ The NMOS devices stand in a band along the bottom and the PMOS devices in a band
 | Part | Drawn by | Place |
 |---|---|---|
 | Inv1's NMOS, nfet_01v8_lvt, 2 x 7.0/0.15 | vanq::device -threshold low | left edge, an island whose keepout (lvtn.3a, lvtn.3b) no other device enters |
-| M2, M1, M11, M4, Nand1's NMOS (B then A), Inv3's and Inv2's NMOS | vanq::device | NMOS band, left to right |
-| Inv1's PMOS, M3, Nand1's PMOS B, Inv2's PMOS, M9, M12, M13, Nand1's PMOS A, M10, Inv3's PMOS | vanq::device | PMOS band, left to right, in one n-well |
+| M2, M1, M11, M4, Nand1's NMOS (B then A, two fingers each), Inv3's and Inv2's NMOS | vanq::device | NMOS band, left to right |
+| Inv1's PMOS, M3, Nand1's PMOS B, M14, Inv2's PMOS, M9, M12, M13, Nand1's PMOS A, M10, M15, Inv3's PMOS | vanq::device | PMOS band, left to right, in one n-well |
 | M5 over M6, M7 below | vanq::starved -starve p | right edge |
 | M8 | vanq::moscap -type p, with its own n rail | over the starved inverter |
 | VDD | vanq::rail -type n -strap 1 | along the top, tapping the well |
@@ -43,16 +43,16 @@ From the build log of `make build/sky130/aqr_pixel.gds` (the layout script print
 
 | Part | Area, um2 | Share |
 |---|---|---|
-| cell, 23.09 x 23.64 um, with the ring | 545.7 | 100 % |
-| ring | 23.1 | 4.2 % |
-| sense and quench: M1, M2, M3, M4, M11, Inv1 | 30.8 | 5.6 % |
-| starved inverter and M8 | 68.2 | 12.5 % |
-| pull-up on DLY: M9, M10 | 5.7 | 1.0 % |
-| reset pull-up on SENSE: M12, M13 | 4.2 | 0.8 % |
-| gates: Inv2, Inv3, Nand1 | 23.4 | 4.3 % |
-| channels, lanes, wells and spaces | 390.3 | 71.5 % |
+| cell, 24.78 x 23.30 um, with the ring | 577.4 | 100 % |
+| ring | 23.8 | 4.1 % |
+| sense and quench: M1, M2, M3, M4, M11, Inv1 | 30.1 | 5.2 % |
+| starved inverter and M8 | 71.1 | 12.3 % |
+| pull-up on DLY: M9, M10, M15 | 6.6 | 1.1 % |
+| reset pull-up on SENSE: M12, M13, M14 | 8.5 | 1.5 % |
+| gates: Inv2, Inv3, Nand1 | 26.2 | 4.5 % |
+| channels, lanes, wells and spaces | 411.1 | 71.2 % |
 
-Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 557.5 um2 (the run below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (23.09 + 0.25) x (23.635 + 0.25) = 557.5 um2 by hand.
+Each group is the sum of the bounding boxes of its devices with their own tracks. signoff gives aqr_pixel.area_um2 = 589.5 um2 (the run below), because its box also holds the p implant that Magic writes 0.125 um past the ring's tap on every side: (24.78 + 0.25) x (23.30 + 0.25) = 589.5 um2 by hand.
 
 ## Extracted loads
 
@@ -98,6 +98,22 @@ The first run on the extracted netlist (commit 0f20231) missed dead_time_min at 
 | Nand1's NMOS at 4.0 um, from 1.0 um, with RSTN's device at RESET and DLYB's at VSS | RESET falls sooner when RSTN rises during an avalanche |
 
 The cell grew from 504.6 to 545.7 um2, the 4 um Nand1 devices adding 0.9 um of height. Design review (Extracted pixel on sky130) gives the probes and the misses at 2 kohm of series resistance that these changes do not mend.
+
+## Every event alike, RSTN in a dead time and a shorter reset pulse
+
+A second photon fired after the first event found every later dead time shorter than the first one after RSTN, an RSTN pulse of 3 ns or less in a dead time did not re-arm the pixel, and the reset pulse lasted 2.6 ns at tt and 4.2 ns at slow_cold (design review, L20, L23 and L24). The changes below were probed on copies of the extracted netlist with a deck that fires two events at I_30 and measures the reset pulse, and then drawn:
+
+| Change | Reason |
+|---|---|
+| M9 (gated by DLYB) at DLY and M10 (gated by SENSE) at VDD, in the old places in the band | Z charges from VDD during the ramp while M9 keeps it off DLY |
+| M15, 0.42/0.15, gated by DLY, from VDD to Z, beside M10 | Z still followed DLY down through M9 at the end of each event, and its rise at the next ramp coupled through 1.1 fF of extracted wiring into DLY: every later event at I_30 was 0.34 to 0.44 ns shorter than the first. With M15 the two agree within 2.4 ps at every corner. The best band order without M15 still left 0.67 fF between Z and DLY, mostly in M9's own tracks |
+| M14, 2.0/0.15, gated by RSTN, from U to SENSE, beside Nand1's PMOS B | an RSTN pulse returns SENSE while DLYB is still high |
+| M12 and M13 at 2.0/0.15, from 1.0/0.15 | SENSE returns in 0.65 ns instead of 0.98 ns at slow_cold |
+| M7 at 1.0/0.15 and Inv3's PMOS at 1.0/0.15, from 0.42/0.15 and 0.42/0.5 | DLY falls in 0.39 ns instead of 0.78 ns and DLYB rises in 0.37 ns instead of 2.04 ns at slow_cold |
+| keeper M11 at 0.42/0.7, from 0.42/1, and M10 at 1.0/0.15, from 2.0/0.15 | the heavier SENSE had taken quench_agreement at slow_cold to 51.4 % and late_quench to 302 ps; the shorter keeper and the smaller M10 take gate off SENSE |
+| Nand1's NMOS at 6.0/0.15 in two fingers, from one finger of 4.0 um | RESET falls 49 ps after RSTN rises, and the band is 0.34 um lower |
+
+The reset pulse is now 1.11 ns at tt and 1.69 ns at slow_cold in the probe, and the cell grew from 545.7 to 577.4 um2 drawn. SG13G2 takes the same topology on its schematic (doc/sizing.md, Choices).
 
 ## Settings
 

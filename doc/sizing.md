@@ -52,12 +52,13 @@ What the figures change:
 - M4 is 6.0 um on both kits, above ten times the narrowest contacted width (4.2 and 3.0 um), so the m4_tenth fault is a legal device. The same width holds a photon during the reset pulse below the Inv1 trip.
 - M3 is 3 um on sky130 and 2 um on SG13G2, so M4 wins the fight during recharge by a factor of three or more.
 - M1 (1.0/0.3 on sky130, 0.5/0.26 on SG13G2) and M2 are drawn small, because they only hold node A at rest and every femtofarad of their gate and drain slows the quench.
-- The diode M1 cannot hold node A at VSS: it sinks almost nothing below its threshold, while M3 leaks 0.55 nA at tt and 113 nA at fast_hot into A on sky130. Without more, A drifted to 0.2 to 0.44 V at rest, and at fast_hot the pixel fired on its own every 250 ns. A keeper M11 (NMOS, 0.42/1.0 on sky130 and 0.30/1.0 on SG13G2, gate on SENSE) from A to VSS holds A within 5 mV of VSS over 20 us at fast_hot. It takes about 3 % of the avalanche current while SENSE is still high, which adds 20 to 30 ps to the quench at slow_cold. A longer keeper (L = 4 um) put 13 fF more on SENSE and lengthened the dead time at VSS by 0.5 ns.
-- DLY rises slowly through M5 and M6. Once Inv3 starts to switch, a regenerative pull-up snaps DLY to VDD: M9, gated by DLYB, in series with M10, gated by SENSE, from VDD to DLY. M10 opens as soon as SENSE rises, so M7 discharges DLY without a fight. With M9 and M10 at 0.42 um the snap took several nanoseconds at I_HOLD_MIN and slow_cold, RESET crossed VDD/2 with M4 barely on, and recharge reached 610 to 760 ps on SG13G2. On SG13G2 they are 4 um each. On sky130 they are 2 um, because M10's gate loads SENSE (SPAD series resistance, below); the slower snap lengthens recharge at slow_cold and Ve 0.9 V from 307 ps at 4 um to 367 ps, and 1 um gave 450 ps (recharge bench before the bias currents were set again).
-- Inv3 is long-channel, which holds its crowbar during the slow ramp for a 300 ns event (the crowbar condition below). On sky130 it is 0.42/0.5 for both devices. At 0.42/1 the extracted pixel at slow_cold took 3.2 ns from DLY falling to DLYB rising, so RESET fell 12.1 ns after the trigger with VHOLD at VSS, past the 12 ns window of the modes bench's first event (Pixel layout, Design changes on the extracted netlist). A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
+- The diode M1 cannot hold node A at VSS: it sinks almost nothing below its threshold, while M3 leaks 0.55 nA at tt and 113 nA at fast_hot into A on sky130. Without more, A drifted to 0.2 to 0.44 V at rest, and at fast_hot the pixel fired on its own every 250 ns. A keeper M11 (NMOS, 0.42/0.7 on sky130 and 0.30/1.0 on SG13G2, gate on SENSE) from A to VSS holds A within 5 mV of VSS over 20 us at fast_hot. On sky130 it went from 0.42/1.0 to 0.42/0.7 in issue 27, which took gate off SENSE. It takes about 3 % of the avalanche current while SENSE is still high, which adds 20 to 30 ps to the quench at slow_cold. A longer keeper (L = 4 um) put 13 fF more on SENSE and lengthened the dead time at VSS by 0.5 ns.
+- DLY rises slowly through M5 and M6. Once Inv3 starts to switch, a regenerative pull-up snaps DLY to VDD: M10, gated by SENSE, from VDD in series with M9, gated by DLYB, to DLY. M10 opens as soon as SENSE rises, so M7 discharges DLY without a fight. M9 sits at DLY, so the node Z between them charges from VDD during the ramp while M9 keeps it off DLY. Z still follows DLY down through M9 at the end of the dead time, so M15 (PMOS, gate on DLY, 0.42/0.15 on sky130 and 0.30/0.13 on SG13G2) returns Z to VDD once DLY is low. Without M15 the extracted sky130 pixel gave every later event at I_30 0.34 to 0.44 ns less than the first, through 1.1 fF of wiring between Z and DLY (design review, L20). With M9 and M10 at 0.42 um the snap took several nanoseconds at I_HOLD_MIN and slow_cold, RESET crossed VDD/2 with M4 barely on, and recharge reached 610 to 760 ps on SG13G2. On SG13G2 they are 4 um each. On sky130 M9 is 2 um and M10 1 um, because M10's gate loads SENSE (SPAD series resistance, below); the slower snap lengthens recharge at slow_cold and Ve 0.9 V from 307 ps at 4 um to 367 ps, and 1 um gave 450 ps (recharge bench before the bias currents were set again).
+- Inv3's NMOS is long-channel, which holds its crowbar during the slow ramp for a 300 ns event (the crowbar condition below): 0.42/0.5 on sky130 and 0.30/0.5 on SG13G2. Its PMOS is 1.0/0.15 and 1.0/0.13, so DLYB rises in about 0.35 ns at slow_cold and the reset pulse ends sooner (design review, L24). On sky130 both devices were 0.42/0.5 before. At 0.42/1 the extracted pixel at slow_cold took 3.2 ns from DLY falling to DLYB rising, so RESET fell 12.1 ns after the trigger with VHOLD at VSS, past the 12 ns window of the modes bench's first event (Pixel layout, Design changes on the extracted netlist). A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
 - Inv2 drives the 100 fF on OUT, whose rise is the time stamp of the event. On sky130 its PMOS is 3.5/0.16 and its NMOS 0.5/0.15, on SG13G2 1.5 and 0.75 um. The sky130 PMOS went from 2 to 1 um when the series resistance was taken up to 2 kohm, and then to 3.5 um for quench_time_detect (Quench over the series resistance, below). Its length of 0.16 um cuts its off current at fast_hot by about 100 nA against 0.15 um.
-- M7 discharges DLY once SENSE rises. It is 0.42/0.15 on sky130, down from 0.42/1 and 0.42/0.5, which takes gate area off SENSE and discharges DLY sooner at the end of the dead time.
-- On sky130 a reset pull-up on SENSE (M13, gated by A, from VDD in series with M12, gated by DLYB, to SENSE, 1.0/0.15 each) returns SENSE at the end of the dead time once A has fallen. Inv1's PMOS stays 0.42/0.5, so the trip that detects an avalanche stays low (Pixel layout, Design changes on the extracted netlist). At rest DLYB holds M12 off, and M13 sits at VDD so that its channel does not couple A to SENSE while A rises.
+- M7 discharges DLY once SENSE rises. It is 1.0/0.15 on sky130 and 1.0/0.13 on SG13G2, so DLY falls past the Inv3 trip in about 0.4 ns at slow_cold at the end of the dead time (design review, L24).
+- A reset pull-up on SENSE (M13, gated by A, from VDD to U, and M12, gated by DLYB, and M14, gated by RSTN, from U to SENSE; 2.0/0.15 each on sky130 and 1.5/0.13 on SG13G2) returns SENSE at the end of the dead time, or during an RSTN pulse, once A has fallen. Inv1's PMOS stays weak, so the trip that detects an avalanche stays low (Pixel layout, Design changes on the extracted netlist). At rest DLYB and RSTN hold M12 and M14 off, and M13 sits at VDD so that its channel does not couple A to SENSE while A rises. With M14 an RSTN pulse of 0.9 ns re-arms the extracted sky130 pixel in its dead time at every corner, and the datasheet states 1.5 ns.
+- Nand1's NMOS is 6.0/0.15 on sky130 and 3.0/0.13 on SG13G2, each in two fingers, with RSTN's device at RESET, so RESET falls within about 50 ps of RSTN rising during an avalanche.
 - M8 is a PMOS capacitor with its gate on DLY and its source, drain and well at VDD.
 - The VHOLD replica in the benches is 16 copies of M5, so its own mismatch adds a sixteenth of M5's variance.
 
@@ -187,7 +188,7 @@ Equation (3) is used as published, with C_M8 at VDD/2. It treats M5 as a resisto
 
 The refined model integrates C(V)/I(V) for DLY from VSS to the Inv3 trip. C(V) is the measured M8 curve plus the Inv3 gates, the drains of M6, M7 and M10 and 2 fF of wiring. I(V) is M5 in saturation with channel-length modulation, or in triode once its drop falls below the overdrive, with the drop of M6 taken off. Through the replica, M5 carries a sixteenth of I_HOLD, scaled by channel-length modulation. Three Inv1 delays and the recharge time are added for Inv3, Nand1, RESET and the return of SENSE.
 
-Node A is the SPAD junction, the gate and drain of M1, the drains of M3, M4 and M11, the Inv1 gates, the gate of M13 where the pixel has the reset pull-up on SENSE (sky130), and 5 fF of wiring. Quench is charge over current: the avalanche charges node A until its current falls to the latch current, with the M1 and M2 sink until Inv1 trips and M3's current once the Inv1 delay has passed. Recharge is M4 against M3 down to the Inv1 trip, one Inv1 delay, then M4 alone down to a tenth of the swing.
+Node A is the SPAD junction, the gate and drain of M1, the drains of M3, M4 and M11, the Inv1 gates, the gate of M13 of the reset pull-up on SENSE, and 5 fF of wiring. Quench is charge over current: the avalanche charges node A until its current falls to the latch current, with the M1 and M2 sink until Inv1 trips and M3's current once the Inv1 delay has passed. Recharge is M4 against M3 down to the Inv1 trip, one Inv1 delay, then M4 alone down to a tenth of the swing.
 
 The three conditions are checked by sizing/sizing.tcl and printed below: M4 at least ten times the narrowest contacted width, (I_M3 + Ve / R_S) times the on-resistance of M4 below the Inv1 trip at slow_cold and Ve = 1.0 V, and the Inv3 and Nand1 crowbar at most 0.6 pJ at tt for a 300 ns event. The Nand1 share takes its greatest supply current over the time DLYB takes to fall through Inv3's NMOS.
 
@@ -457,7 +458,7 @@ Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into
 
 ## Schematic benches
 
-The benches quench, recharge and deadtime (benches/) run on the pixel schematic at every corner and both values of Ve, through signoff. Each starts with an RSTN pulse at 2 ns, triggers the SPAD at 10 ns and puts 100 fF on OUT. The VHOLD replica of each kit's benches/KIT/settings.spice is fed from its own supply by the bias currents below, which the characterisation sweep sets from the tt dead times.
+This section keeps the schematic run from before the layout, at the sizes and bias currents of that time; the figures on the extracted sky130 netlist are in Pixel layout, Rows on the extracted netlist. The benches quench, recharge and deadtime (benches/) run on the pixel schematic at every corner and both values of Ve, through signoff. Each starts with an RSTN pulse at 2 ns, triggers the SPAD at 10 ns and puts 100 fF on OUT. The VHOLD replica of each kit's benches/KIT/settings.spice is fed from its own supply by the bias currents below, which the characterisation sweep sets from the tt dead times.
 
 | Setting | sky130, uA | SG13G2, uA |
 |---|---|---|
@@ -493,9 +494,9 @@ The sizes for a 2 kohm SPAD (SPAD series resistance, above) cost margin against 
 
 The modes bench (benches/modes.tcl, a command that signoff runs once per corner and Ve) first runs one event at the shortest setting (VHOLD at VSS) and at the longest (I_HOLD_MIN) and measures RESET's edges and the end of recharge in that same run. It then fires a second trigger at instants from 100 ps before RESET rises to 100 ps after the later of the end of recharge and RESET's fall, because RESET stays high for 3 to 7 ns after recharge while M7 discharges DLY. At tt the shortest setting takes every 20 ps up to 100 ps after recharge, and the rest of the span every 100 ps. Elsewhere the first grid is 100 ps apart up to 100 ps after recharge and 500 ps apart over the RESET plateau, where M4 holds A at VSS and every instant ends alike. Wherever two neighbouring instants end differently (at rest or not, avalanche or not, starting during RESET or not, stuck or not, failed or not), the grid is refined to 100 ps and then to 20 ps (tools/grid.tcl). One more case triggers while RSTN is low, and counts from RSTN's rise. Every run, the reference included, first checks that the pixel is at rest over the nanosecond before its first trigger (A, OUT and RESET below a tenth of VDD, with RESET left out for the case during RSTN). Each case runs four dead times past its instant, and stuck is 1 if the pixel is not at rest before its trigger or at its end, or if a case meant to avalanche did not. A run that is not at rest before its trigger also sets late_quench to the window length. On the extracted sky130 netlist a run takes 124 cases at tt and 33 to 48 at the other corners, where the 100 ps grid took 76 to 82, and every instant held by both grids gives the same row. The RSTN case sets late_quench at every corner; the cases during the reset pulse end 20 to 246 ps after RESET falls. On SG13G2 a long case sometimes stops with a timestep too small in the kit diode of the SPAD as RESET rises in the event after the case; the bench reruns it with that stretch paced, at most twice. The full 20 ps grid at every corner is left for the crossings run outside CI.
 
-At the longest setting one more run pulls RSTN low in the dead time, for rstn_width of benches/KIT/settings.spice (1 ns on both kits), which is the width that the datasheet states. RSTN falls through half of VDD 20 ns after OUT rises in the reference run of the same corner and Ve, with edges of 100 ps, and a second trigger follows 30 ns after RSTN rises. The pixel counts as re-armed when OUT falls within 20 ns of RSTN rising, A, OUT and RESET then stay below a tenth of VDD with no avalanche current until the trigger, that trigger avalanches and quenches (A above 90 % of VDD), and the pixel is at rest four dead times later. Otherwise stuck is 1 (L23). The bound of 20 ns lies far inside the dead time of the longest setting, so a pixel that RSTN did not re-arm cannot pass by reaching the end of its dead time, and the case fails when the reference dead time ends within the bound. The spans from RSTN falling to 5 ns after it rises and around the trigger are paced at pace_step, and the time between at plateau_step. The bench also prints reset_ns, the wider of the two reference runs' reset pulses (RESET above half of VDD), for the own row reset_window (L24). A reference run without both edges of RESET, or not at rest before its trigger, gives its window instead.
+At the longest setting one more run pulls RSTN low in the dead time, for rstn_width of benches/KIT/settings.spice (1.5 ns on both kits), which is the width that the datasheet states. RSTN falls through half of VDD 20 ns after OUT rises in the reference run of the same corner and Ve, with edges of 100 ps, and a second trigger follows 30 ns after RSTN rises. The pixel counts as re-armed when OUT falls within 20 ns of RSTN rising, A, OUT and RESET then stay below a tenth of VDD with no avalanche current until the trigger, that trigger avalanches and quenches (A above 90 % of VDD), and the pixel is at rest four dead times later. Otherwise stuck is 1 (L23). The bound of 20 ns lies far inside the dead time of the longest setting, so a pixel that RSTN did not re-arm cannot pass by reaching the end of its dead time, and the case fails when the reference dead time ends within the bound. The spans from RSTN falling to 5 ns after it rises and around the trigger are paced at pace_step, and the time between at plateau_step. The bench also prints reset_ns, the wider of the two reference runs' reset pulses (RESET above half of VDD), for the own row reset_window (L24). A reference run without both edges of RESET, or not at rest before its trigger, gives its window instead.
 
-On the extracted sky130 netlist the 1 ns pulse re-arms the pixel at tt and slow_cold at both Ve, with OUT falling 0.38 and 2.29 ns after RSTN rises, and reset_ns is 1.11 ns at tt and 1.70 ns at slow_cold. A scratch sweep of the width in 0.1 ns steps (trigger at 10 ns, I_HOLD_MIN, RSTN falling at 30 ns, paced at 10 ps) found the shortest width that re-arms to be 0.6 ns at tt, 0.9 ns at slow_cold, 0.8 ns at slow_hot, 0.5 ns at fast_cold and 0.6 ns at fast_hot, alike at both Ve. At slow_cold and slow_hot the same limits came out with a 2 ps pace, and with RSTN falling at 600 ns. A shorter pulse leaves A at VDD and OUT high until the dead time ends, so the stated 1 ns holds 0.1 ns of margin at slow_cold. The same scratch runs put the reset pulse at 0.81 to 1.70 ns over the five corners. The run with RSTN adds about 7 s to a bench run of 160 to 215 s.
+On the extracted sky130 netlist of commit e86af25 (keeper M11 at 0.42/0.5) a 1 ns pulse re-armed the pixel at tt and slow_cold at both Ve, with OUT falling 0.38 and 2.29 ns after RSTN rises, and reset_ns was 1.11 ns at tt and 1.70 ns at slow_cold. On the same netlist a scratch sweep of the width in 0.1 ns steps (trigger at 10 ns, I_HOLD_MIN, RSTN falling at 30 ns, paced at 10 ps) found the shortest width that re-arms to be 0.6 ns at tt, 0.9 ns at slow_cold, 0.8 ns at slow_hot, 0.5 ns at fast_cold and 0.6 ns at fast_hot, alike at both Ve. At slow_cold and slow_hot the same limits came out with a 2 ps pace, and with RSTN falling at 600 ns. A shorter pulse leaves A at VDD and OUT high until the dead time ends. 1 ns would have held only 0.1 ns of margin at slow_cold, so the datasheet states 1.5 ns. On the SG13G2 schematic 0.5 ns re-armed at every corner and Ve 0.9 V (scratch run, not refined further). The same scratch runs put the reset pulse at 0.81 to 1.70 ns over the five corners. The run with RSTN adds about 7 s to a bench run of 160 to 215 s.
 
 Before the keeper M11 the same bench found two stuck states on sky130: at slow_cold and Ve = 1.0, triggers 100 to 220 ps after RESET rose left A near 0.45 V, and at fast_hot the pixel fired on its own about 250 ns after every recharge. Neither appears with the keeper.
 
