@@ -15,7 +15,7 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 * EVENTS
 * The second event is fired a gap after the window of the first has closed, and the row reads it.
 .param trigger=10n
-.param window=100n
+.param window=60n
 .param gap=5n
 .param again={trigger+window+gap}
 .csparam finish={again+window+1n}

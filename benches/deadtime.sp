@@ -48,7 +48,7 @@ vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 .param event_span=2n
 .param fall_first=1
 .param fall_second=1
-.param fall_span=15n
+.param fall_span=10n
 .csparam pace={pace}
 .csparam coarse={coarse}
 .csparam fall_span={fall_span}
@@ -170,8 +170,8 @@ print rest_30_first rest_30_second paced_30_first paced_30_second
 
 * BIAS AT I_HOLD_MIN
 * The first pass runs the first window at the coarse step and only places the spans. The second event is fired
-* rest_gap after the first fall, and the second pass paces both falls: each span starts 5 ns ahead of the fall that
-* the first pass found, or for the second event that the first event's timing gives, and ends 10 ns after it. The
+* rest_gap after the first fall, and the second pass paces both falls: each span starts 4 ns ahead of the fall that
+* the first pass found, or for the second event that the first event's timing gives, and ends 6 ns after it. The
 * second pass takes the first pass's steps up to the lead of the first span, so each fall moves only with the finer
 * steps there. A fall outside its span was not taken at the fine step, so it gives no figure.
 let current = current_max
@@ -213,10 +213,10 @@ let up_first = up
 let down_first = down
 let again_max_ns = 1e9
 if usable_first eq 1
-  let fall = down - 5n
+  let fall = down - 4n
   let next = down + rest_gap
-  let fall_next = next + (down - trigger) - 5n
-  let end = next + (down - trigger) + 12n
+  let fall_next = next + (down - trigger) - 4n
+  let end = next + (down - trigger) + 8n
   set fall_first = "$&fall"
   set fall_second = "$&fall_next"
   set next = "$&next"

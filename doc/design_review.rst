@@ -656,3 +656,124 @@ are in the schematic, the size table and the layout.
        ``aqr_sky130:spec:quench_time_detect`` and
        ``aqr_sky130:spec:quench_agreement_rs*`` with their extracted
        figures.
+
+Review of the sky130 pixel as built after layout
+------------------------------------------------
+
+One reviewer with no part in the layout read the requirements, the plan,
+the schematics, the layout notes and the benches, and showed each fault
+below by a run on a copy of the extracted sky130 netlist. Probes of nine
+crossings, a second photon across the end of the dead time, two new
+Monte Carlo seeds, twice the OUT load and a 20 um SPAD found every binding
+row held at 1 kohm. The fixes are in the schematics, the size tables, the
+sky130 layout and the benches, and no limit changed. The figures of the
+fixed pixel are from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Status and cover
+   * - L20
+     - Every event after the first had a shorter dead time than the first
+       one after RSTN: 29.96 against 28.48 ns at tt and I_30, and 2.3 to
+       2.6 ns apart at slow_cold. Z, between M9 and M10, floated at rest
+       and shared its charge with DLY as the ramp started. Every bench
+       measured the first event only, and on the second event the 40
+       mismatch samples gave a mean less three sigma of -3.41 ns, past
+       dead_time_spread_low.
+     - serious
+     - M9 (gate DLYB) at DLY and M10 (gate SENSE) at VDD, on both kits.
+       On the extracted sky130 netlist that alone left every later event
+       at I_30 0.34 to 0.44 ns short, because Z still followed DLY down
+       through M9 at the end of each event and its rise at the next ramp
+       coupled into DLY through 1.1 fF of wiring. The best device order
+       still left 0.67 fF, mostly in M9's own tracks, so M15 (PMOS, gate
+       on DLY) now returns Z to VDD once DLY is low. The deadtime,
+       deadmc and settings benches fire a second event once the pixel is
+       at rest, and the settings and mismatch rows read it.
+     - Met. The own row dead_time_repeat (deadtime.repeat_ns, within
+       -0.3 and +0.3 ns, every corner and both Ve) holds on the extracted
+       sky130 netlist and the SG13G2 schematic, and dead_time_30,
+       dead_time_40, dead_time_300, dead_time_spread and
+       dead_time_spread_low read the second event (Pixel layout, Rows on
+       the extracted netlist).
+   * - L21
+     - The extracted sky130 pixel served a much smaller series resistance
+       than its schematic: at slow_cold and Ve 0.9 V quench_agreement was
+       46.2 % at 1 kohm and 58.9 % at 1.25 kohm, and it did not fire at
+       1.75 kohm. The channel floorplan put 23.4 fF of wiring on SENSE.
+     - serious
+     - The sense loop drawn as one cluster is the subject of its own
+       issue and is not drawn yet. The heavier SENSE of L23 and L24 took
+       quench_agreement at slow_cold to 51.4 %, and a shorter keeper
+       (0.42/0.7) and M10 at 1.0 um brought it back.
+     - Open. The largest series resistance served at every corner on the
+       extracted sky130 netlist is 1125 ohm, and the rows at 2 kohm stay
+       in ``aqr_sky130:spec:quench_time_rs``,
+       ``aqr_sky130:spec:recharge_time_rs``,
+       ``aqr_sky130:spec:quench_agreement_rs*`` and
+       ``aqr_sky130:spec:quench_time_detect``.
+   * - L22
+     - The SG13G2 schematic kept the topology from before the sky130
+       layout. With the sky130 wiring loads it repeated E2 and E3: RESET
+       fell 15.8 ns after the trigger at slow_hot, the shortest dead time
+       was 9.64 ns and late_quench read 329 ps at slow_cold.
+     - serious
+     - SG13G2 takes the sky130 topology: Nand1's NMOS at 3.0 um in two
+       fingers with RSTN's device at RESET, M7 at 1.0/0.13, Inv3 at
+       1.0/0.13 and 0.30/0.5, the reset pull-up M12, M13 and M14 at
+       1.5/0.13, M9 at DLY, M10 at VDD and M15.
+     - The SG13G2 schematic meets every row on its own, and its run with
+       the sky130 wiring per net taken unchanged is given in Pixel layout,
+       SG13G2 with estimated wire loads. The SG13G2 layout is not drawn.
+   * - L23
+     - An RSTN pulse of 3 ns or less during a dead time did not re-arm the
+       sky130 pixel: M12 was off while DLYB was high, so SENSE returned
+       only through Inv1's weak PMOS, and M3 lifted A again when RSTN
+       rose.
+     - moderate
+     - M14, a PMOS gated by RSTN from U to SENSE beside M12, on both
+       kits. The shortest pulse that re-arms the extracted sky130 pixel
+       is 0.9 ns at slow_cold (0.5 to 0.8 ns at the other corners), and
+       0.5 ns re-arms the SG13G2 schematic at every corner. The datasheet
+       states 1.5 ns, rstn_width in each kit's bench settings.
+     - Met. The modes bench pulls RSTN low for rstn_width in a dead time
+       at the longest setting and counts a pixel that is not re-armed or
+       not at rest afterwards in no_stuck, on both kits.
+   * - L24
+     - A photon during the reset pulse was held by M4 and time-stamped
+       only when RESET fell, 2.96 ns after the trigger at tt and 5.12 ns
+       at slow_cold. The reset pulse was 2.6 ns at tt and 4.2 ns at
+       slow_cold on the extracted sky130 netlist, 2.0 ns of it DLYB
+       rising through Inv3's PMOS of 0.42/0.5.
+     - moderate
+     - M7 and Inv3's PMOS at 1.0/0.15 and M12, M13 and M14 at 2.0/0.15 on
+       sky130, and the SG13G2 sizes of L22. A probe put the pulse at
+       1.11 ns at tt and 1.69 ns at slow_cold on the extracted sky130
+       netlist, and at 0.84 to 1.35 ns on the SG13G2 schematic with the
+       wiring loads.
+     - Met. The modes bench prints reset_ns, the wider reset pulse of
+       its two reference runs, and the own row reset_window holds it at
+       most 2 ns at every corner and both Ve in both configurations.
+   * - L25
+     - OUT falls slowly, 0.86 to 1.62 ns from 90 to 10 % at 100 fF over
+       the crossings, and at 200 fF the latency reached 1073 ps at
+       slow_cold.
+     - note
+     - The datasheet states the OUT edges at 100 fF and the largest OUT
+       load.
+     - Open, held in ``vanq:view:datasheet_sky130`` and
+       ``vanq:view:datasheet_sg13g2``.
+   * - L26
+     - The crossing of passives against transistors tests nothing on this
+       pixel, which holds no kit resistor or capacitor.
+     - note
+     - The crossings run scales the SPAD capacitance and the OUT load by
+       20 % against the device corners and says that res and cap do not
+       apply.
+     - Open, held in ``vanq:crossings``.

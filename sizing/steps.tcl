@@ -25,6 +25,7 @@ namespace eval steps {
         {sky130 recharge slow_cold {ve=1.0} recharge_ps}
         {sky130 recharge slow_cold {ve=0.9 spad_series=2000} recharge_ps}
         {sky130 deadtime slow_cold {ve=0.9} dead_min_ns}
+        {sky130 deadtime slow_cold {ve=0.9} dead_30_second_ns}
         {sky130 deadtime fast_hot {ve=0.9} dead_max_ns}
         {sky130 deadtime fast_hot {ve=1.0} dead_max_ns}
         {sky130 deadmc tt {} dead_ns}
@@ -35,6 +36,7 @@ namespace eval steps {
         {sky130 energy fast_hot {ve=0.9} event_long_pj}
         {sky130 leak fast_hot {} static_na}
         {sky130 modes slow_cold {ve=0.9} late_quench_ps}
+        {sky130 modes slow_cold {ve=0.9} reset_ns}
         {sg13g2 quench slow_cold {ve=0.9} quench_ps}
         {sg13g2 quench slow_cold {ve=0.9 spad_series=2000} quench_ps}
         {sg13g2 quench slow_cold {ve=0.9 spad_series=2000} detect_ps}
@@ -42,6 +44,7 @@ namespace eval steps {
         {sg13g2 recharge slow_cold {ve=1.0} recharge_ps}
         {sg13g2 recharge slow_cold {ve=0.9 spad_series=2000} recharge_ps}
         {sg13g2 deadtime slow_hot {ve=1.0} dead_min_ns}
+        {sg13g2 deadtime slow_hot {ve=1.0} dead_30_second_ns}
         {sg13g2 deadtime fast_hot {ve=0.9} dead_max_ns}
         {sg13g2 deadmc tt {} dead_ns}
         {sg13g2 deadmc tt {} width_ns}
@@ -50,6 +53,7 @@ namespace eval steps {
         {sg13g2 energy fast_cold {ve=1.0} event_long_pj}
         {sg13g2 leak fast_hot {} static_na}
         {sg13g2 modes slow_cold {ve=0.9} late_quench_ps}
+        {sg13g2 modes slow_cold {ve=0.9} reset_ns}
         {sg13g2 modes slow_hot {ve=0.9} late_quench_ps}
     }
 
@@ -57,7 +61,7 @@ namespace eval steps {
     variable firings {
         quench {fired}
         recharge {fired}
-        deadtime {fired_min fired_max}
+        deadtime {fired_min fired_max fired_30}
         deadmc {fired}
         settings {fired_30 fired_40 fired_300}
         energy {fired fired_long}

@@ -105,7 +105,7 @@ test deadmc-first-longer {dead_ns reads the second event when the first is longe
 
 test deadmc-not-at-rest {OUT is still high at the second trigger, so dead_ns is the window} -body {
     pick [bench deadmc not_at_rest 110 31] dead_ns rest_first rest_second
-} -result {100.000000 1.000000 0.000000}
+} -result {60.000000 1.000000 0.000000}
 
 test deadmc-second-missing {a second event at rest without a fall voids the run} -body {
     bench deadmc second_missing 31 200
