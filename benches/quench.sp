@@ -90,7 +90,11 @@ if rest and (detect lt stop)
 end
 let fired = rest and (high lt stop)
 let peak_ua = peak * 1e6
-let agree_pct = 100 * abs(quench_ps - quench_v_ps) / max(quench_ps, quench_v_ps)
+* A pixel that does not fire prints the window for both definitions, which would agree, so it reads 100 %.
+let agree_pct = 100
+if fired and (quench_ps lt window) and (quench_v_ps lt window)
+  let agree_pct = 100 * abs(quench_ps - quench_v_ps) / max(quench_ps, quench_v_ps)
+end
 let trigger_ns = trigger * 1e9
 print quench_ps quench_v_ps peak_ua agree_pct detect_ps fired
 print rest_a rest_out rest_reset rest high trigger_ns window

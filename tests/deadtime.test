@@ -19,15 +19,16 @@ proc may_fail {bench} {
     error "no bench $bench in the sky130 configuration"
 }
 
-# Runs a bench on the stand-in pixel, whose two events last first and second ns, in a fresh folder. A failed
-# measure that the bench's may_fail lists is passed over as signoff does, and any other error fails the run.
+# Runs a bench on a stand-in pixel in a fresh folder: for the dead-time benches one whose two events last first and
+# second ns, for the quench bench one of tests/cases/quench_standin.spice. A failed measure that the bench's
+# may_fail lists is passed over as signoff does, and any other error fails the run.
 proc bench {bench name first second {reset "rreset reset vss 1k"}} {
     global cases runs root
     set folder [file join $runs $bench $name]
     file delete -force $folder
     file mkdir $folder
     set standin [string map [list @FIRST@ ${first}n @SECOND@ ${second}n @RESET@ $reset] \
-        [spice::slurp [file join $cases dead_standin.spice]]]
+        [spice::slurp [file join $cases [expr {$bench eq "quench" ? "quench_standin.spice" : "dead_standin.spice"}]]]]
     spice::write [file join $folder standin.spice] $standin
     set lines [split [spice::slurp [file join $root benches $bench.sp]] \n]
     spice::write [file join $folder $bench.sp] [join [linsert $lines 1 ".include standin.spice"] \n]
@@ -134,5 +135,28 @@ test settings-not-at-rest {OUT is still high at the second trigger of I_30 only}
 test settings-no-reset {a pixel without the node RESET fails the run} -body {
     bench settings no_reset 20 22 ""
 } -returnCodes error -match glob -result {settings no_reset: *reset*}
+
+# QUENCH AGREEMENT
+# The stand-in's current falls through a tenth of its peak at the first time and A crosses the level of the voltage
+# definition at the second, in ns after the trigger.
+test quench-agreement-current-first {current quench 200 ps and voltage quench 300 ps agree within a third} -body {
+    lmap value [pick [bench quench current_first 0.2 0.3] quench_ps quench_v_ps agree_pct fired] { format %.4f $value }
+} -result {200.0000 300.0000 33.3333 1.0000}
+
+test quench-agreement-voltage-first {the same times in the other order give the same share of the larger} -body {
+    lmap value [pick [bench quench voltage_first 0.3 0.2] quench_ps quench_v_ps agree_pct fired] { format %.4f $value }
+} -result {300.0000 200.0000 33.3333 1.0000}
+
+test quench-agreement-past {200 ps against 401 ps is just past 50 %} -body {
+    format %.4f [pick [bench quench agreement_past 0.2 0.401] agree_pct]
+} -result 50.1247
+
+test quench-agreement-not-fired {a pixel whose A never rises prints the window twice and 100 %} -body {
+    pick [bench quench not_fired 0.2 100] quench_ps quench_v_ps agree_pct fired
+} -result {5000.000000 5000.000000 100.000000 0.000000}
+
+test quench-no-reset {a pixel without the node RESET fails the run} -body {
+    bench quench no_reset 0.2 0.3 ""
+} -returnCodes error -match glob -result {quench no_reset: *reset*}
 
 cleanupTests
