@@ -712,8 +712,10 @@ fixed pixel are from the runs named in the last column.
        issue and is not drawn yet. The heavier SENSE of L23 and L24 took
        quench_agreement at slow_cold to 51.4 %, and a shorter keeper
        (0.42/0.7) and M10 at 1.0 um brought it back.
-     - Open. The largest series resistance served at every corner on the
-       extracted sky130 netlist is 1125 ohm, and the rows at 2 kohm stay
+     - Open. The largest series resistance served at every corner and
+       both Ve on the extracted sky130 netlist is 1000 ohm, limited by
+       quench_agreement at slow_cold and Ve 0.9 V, and the rows at 2 kohm
+       stay
        in ``aqr_sky130:spec:quench_time_rs``,
        ``aqr_sky130:spec:recharge_time_rs``,
        ``aqr_sky130:spec:quench_agreement_rs*`` and
@@ -728,9 +730,12 @@ fixed pixel are from the runs named in the last column.
        fingers with RSTN's device at RESET, M7 at 1.0/0.13, Inv3 at
        1.0/0.13 and 0.30/0.5, the reset pull-up M12, M13 and M14 at
        1.5/0.13, M9 at DLY, M10 at VDD and M15.
-     - The SG13G2 schematic meets every row on its own, and its run with
-       the sky130 wiring per net taken unchanged is given in Pixel layout,
-       SG13G2 with estimated wire loads. The SG13G2 layout is not drawn.
+     - The SG13G2 schematic meets every row on its own. With the sky130
+       wiring per net taken unchanged it meets every binding row but
+       dead_time_spread, whose mean moves 4.9 ns at currents found
+       without the loads (finding L8), and misses the rows at 2 kohm
+       narrowly (Pixel layout, SG13G2 with estimated wire loads). The
+       SG13G2 layout is not drawn.
    * - L23
      - An RSTN pulse of 3 ns or less during a dead time did not re-arm the
        sky130 pixel: M12 was off while DLYB was high, so SENSE returned

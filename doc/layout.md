@@ -117,50 +117,80 @@ The reset pulse is now 1.11 ns at tt and 1.69 ns at slow_cold in the probe, and 
 
 ## Settings
 
-`make sweep` runs the sweep deck over the bias current at every corner on the extracted netlist (doc/sizing.md, Dead time against the bias current), and the settings bench then reads the dead time at tt with its own step. The first interpolation already gave every dead time within 0.2 % of its target, so no further step was needed:
+`make sweep` runs the sweep deck over the bias current at every corner on the extracted netlist (doc/sizing.md, Dead time against the bias current), and the settings bench then reads the dead time at tt with its own step, on the second event of each setting. I_30 took a second step of the refinement to come within 0.2 % of its target:
 
 | Setting | Current, uA | Dead time at tt, ns |
 |---|---|---|
-| I_30 | 33.58 | 29.955 |
-| I_40 | 24.33 | 39.946 |
-| I_300 | 2.902 | 299.84 |
-| I_HOLD_MIN | 1.060 | about 800, 548.7 at fast_hot |
+| I_30 | 39.00 | 29.997 |
+| I_40 | 28.69 | 39.971 |
+| I_300 | 3.616 | 299.70 |
+| I_HOLD_MIN | 1.346 | about 800, 643.8 at slow_cold |
 
-The dead times are the figures of the settings bench and the deadtime bench in the run below. At the schematic's old currents the extracted dead time at I_30 had been 37.2 ns.
+The dead times are the figures of the settings bench and the deadtime bench in the run below. The bias currents are higher than before issue 27 (33.58 uA at I_30), because the stronger Inv3 PMOS raises its trip and DLY must charge further.
 
 ## Rows on the extracted netlist
 
-The worst figure of each row from `signoff run signoff/aqr_sky130.toml` on 2026-12-24 on the inputs of commit 6698751 (10.4 min of wall time and 52.9 min of CPU time on 6 cores, faults check included), beside `signoff sim signoff/aqr_sky130.toml BENCH --schematic` for every bench on the same inputs. The schematic runs at the bias currents of the extracted netlist, so its dead times at the settings are about a fifth short, and the rows marked * hold the extracted netlist only. The margin is the distance to the limit as a share of it, on the extracted figure.
+The worst figure of each row from `signoff run signoff/aqr_sky130.toml` on 2026-12-24 on the inputs of commit c11d0ad (887 s of wall time and 4625 s of CPU time on 8 cores, faults check included), beside the run on the inputs of commit 6698751, before the changes of issue 27. The margin is the distance to the limit as a share of it, on the new figure. The rows marked * are read at tt only.
 
-| Row | Limit | Schematic | Extracted | Shift | Margin |
-|---|---|---|---|---|---|
-| quench_time | at most 300 ps | 190.2 ps | 260.6 ps, slow_cold, Ve 1.0 | +70.4 ps | 13.1 % |
-| recharge_time | at most 600 ps | 192.3 ps | 316.0 ps, slow_hot, Ve 0.9 | +123.7 ps | 47.3 % |
-| dead_time_min | at most 10 ns | 5.23 ns | 7.84 ns, slow_cold, Ve 1.0 | +2.61 ns | 21.6 % |
-| dead_time_max | at least 300 ns | 476.9 ns | 548.7 ns, fast_hot, Ve 0.9 | +71.8 ns | 82.9 % |
-| dead_time_spread * | at most 3 ns | -4.86 ns | 1.81 ns, tt | | 39.6 % |
-| energy_per_event | at most 5 pJ | 1.40 pJ | 1.92 pJ, fast_hot, Ve 0.9 | +0.52 pJ | 61.5 % |
-| energy_per_event_long | at most 5 pJ | 1.56 pJ | 2.13 pJ, fast_hot, Ve 0.9 | +0.57 pJ | 57.4 % |
-| cell_area | at most 600 um2 | | 557.5 um2 | | 7.1 % |
-| quench_agreement | at most 50 % | 4.9 % | 46.2 %, slow_cold, Ve 0.9 | +41.3 % | 7.7 % |
-| no_stuck | at most 0 | 0 | 0 | | met |
-| late_quench | at most 300 ps | 215.8 ps | 295.1 ps, slow_cold, Ve 1.0 | +79.3 ps | 1.6 % |
-| dead_time_30 * | 29.7 to 30.3 ns | 23.50 ns | 29.955 ns, tt | | 0.85 of 1 % left |
-| dead_time_40 * | 39.6 to 40.4 ns | 31.69 ns | 39.946 ns, tt | | 0.87 of 1 % left |
-| dead_time_300 * | 297 to 303 ns | 247.3 ns | 299.84 ns, tt | | 0.95 of 1 % left |
-| dead_time_spread_low * | at least -3 ns | -7.98 ns | -2.15 ns, tt | | 28.5 % |
-| quench_time_rs | at most 300 ps | 268.5 ps | no event at slow_cold, 2 kohm, Ve 0.9; 341.0 ps at slow_cold, 2 kohm, Ve 1.0 | | missed |
-| recharge_time_rs | at most 600 ps | 192.4 ps | no event at slow_cold, 2 kohm, Ve 0.9; otherwise 315.9 ps | | missed |
-| quench_agreement_rs | at most 50 % | 64.3 %, missed | 70.8 %, slow_hot, 2 kohm, Ve 0.9 | | missed |
-| quench_time_detect | at most 1000 ps | 902.6 ps | no event at slow_cold, 2 kohm, Ve 0.9; 1199.6 ps at slow_hot, 2 kohm, Ve 0.9 | | missed |
-| quench_time_detect_raw | at most 1 ps | 0.0048 ps | 0.0047 ps | | met |
-| static_current (stretch) | at most 50 nA | 278.5 nA, missed | 279.8 nA, missed | | |
-| dead_time_5ns (stretch) | at most 5 ns | 5.23 ns, missed | 7.83 ns, missed | | |
-| dead_time_500ns (stretch) | at least 500 ns | 476.9 ns, missed | 548.7 ns, fast_hot | | 9.7 % |
+| Row | Limit | Before issue 27 | Now | Margin |
+|---|---|---|---|---|
+| quench_time | at most 300 ps | 260.6 ps | 268.0 ps, slow_cold, Ve 1.0 | 10.7 % |
+| recharge_time | at most 600 ps | 316.0 ps | 328.4 ps, slow_hot, Ve 0.9 | 45.3 % |
+| dead_time_min | at most 10 ns | 7.84 ns | 7.47 ns, slow_cold, Ve 1.0 | 25.3 % |
+| dead_time_max | at least 300 ns | 548.7 ns | 643.8 ns, slow_cold, Ve 0.9 | 114.6 % |
+| dead_time_spread * | at most 3 ns | 1.81 ns | 1.30 ns, second event | 56.7 % |
+| energy_per_event | at most 5 pJ | 1.92 pJ | 2.06 pJ, fast_hot, Ve 0.9 | 58.9 % |
+| energy_per_event_long | at most 5 pJ | 2.13 pJ | 3.66 pJ, fast_hot, Ve 0.9 | 26.9 % |
+| cell_area | at most 600 um2 | 557.5 um2 | 589.5 um2 | 1.8 % |
+| quench_agreement | at most 50 % | 46.2 % | 46.7 %, slow_cold, Ve 0.9 | 6.6 % |
+| no_stuck | at most 0 | 0 | 0, with the RSTN pulse in a dead time | met |
+| late_quench | at most 300 ps | 295.1 ps | 295.8 ps, slow_cold, Ve 1.0 | 1.4 % |
+| reset_window | at most 2 ns | 2.6 ns at tt in a probe | 1.71 ns, slow_cold, Ve 1.0 | 14.6 % |
+| dead_time_repeat | -0.3 to 0.3 ns | -0.38 to -1.0 ns in probes | 0.0005 ns at worst | met |
+| dead_time_30 * | 29.7 to 30.3 ns | 29.955 ns | 29.997 ns, second event | 0.99 of 1 % left |
+| dead_time_40 * | 39.6 to 40.4 ns | 39.946 ns | 39.971 ns, second event | 0.93 of 1 % left |
+| dead_time_300 * | 297 to 303 ns | 299.84 ns | 299.70 ns, second event | 0.90 of 1 % left |
+| dead_time_spread_low * | at least -3 ns | -2.15 ns | -1.32 ns, second event | 56.1 % |
+| quench_time_rs | at most 300 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; 301 to 361 ps at 2 kohm elsewhere but fast_hot | |
+| recharge_time_rs | at most 600 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; otherwise 328.3 ps | |
+| quench_agreement_rs | at most 50 % | 70.8 %, missed | 71.3 %, slow_hot, 2 kohm, Ve 0.9, missed | |
+| quench_time_detect | at most 1000 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; 1277.9 ps at slow_hot, 2 kohm, Ve 0.9 | |
+| quench_time_detect_raw | at most 1 ps | 0.0047 ps | 0.005 ps | met |
+| static_current (stretch) | at most 50 nA | 279.8 nA, missed | 356.4 nA, fast_hot, missed | |
+| dead_time_5ns (stretch) | at most 5 ns | 7.83 ns, missed | 7.46 ns, missed | |
+| dead_time_500ns (stretch) | at least 500 ns | 548.7 ns | 643.8 ns, slow_cold | 28.8 % |
 
-Every binding row is met after extraction. The rows at 2 kohm of series resistance stay in signoff/pending with their extracted figures. late_quench and quench_agreement are met with little margin, and the stretch row dead_time_500ns is met because I_HOLD_MIN now gives about 800 ns at tt.
+Every binding row is met after extraction, and so are the new own rows dead_time_repeat and reset_window. The rows at 2 kohm of series resistance stay in signoff/pending. late_quench, quench_agreement and cell_area have little margin, and the sense loop drawn as one cluster is the next repair. The energy of a 300 ns event rose from 2.13 to 3.66 pJ at fast_hot with the stronger Inv3 PMOS, whose crowbar during the slow ramp of DLY grows with its drive. The run's quench bench still read agree_pct 0 where the pixel does not fire; the bench now prints 100 % there (commit d0d7187), which changes no verdict because quench_time_rs already fails those cases.
 
-The modes bench now takes a first grid of 500 ps on the RESET plateau away from tt, refined to 100 ps and then 20 ps between neighbours that end differently (doc/sizing.md, the modes paragraph), which cut its CPU time over the five corners from 2877 to 1710 s on the extracted netlist without changing a figure.
+The largest series resistance that the extracted pixel serves at every corner and both Ve (it fires, quench within 300 ps, agreement within 50 %, latency within 1 ns), in 125 ohm steps, is given in signoff/pending under the datasheet row.
+
+## SG13G2 with estimated wire loads
+
+The SG13G2 layout is not drawn. Its schematic took the sky130 topology (doc/sizing.md, Choices) and was run once with the wiring of each net of the extracted sky130 pixel added as a capacitor to VSS, taken unchanged, because the SG13G2 devices and tracks are of the same size as sky130's: A 13.7, SENSE 24.8, DLY 11.7, DLYB 9.1, RESET 8.1, U 5.5, RSTN 5.4, OUT 4.7, Z 4.2, W 4.0, VHOLD 3.4 and X 2.0 fF. The run is `signoff run signoff/aqr_sg13g2.toml --only spec` on a copy of the inputs of commit d0d7187 with those capacitors in cells/aqr_pixel/sg13g2.spice, at the bias currents found on the unloaded schematic:
+
+| Row | Limit | Schematic | With the loads |
+|---|---|---|---|
+| quench_time | at most 300 ps | 178.3 ps | 230.2 ps, slow_cold, Ve 0.9 |
+| recharge_time | at most 600 ps | 187.8 ps | 227.6 ps, slow_hot, Ve 0.9 |
+| dead_time_min | at most 10 ns | 6.76 ns | 8.44 ns, slow_hot, Ve 1.0 |
+| dead_time_max | at least 300 ns | 677.5 ns | 776.3 ns, slow_cold, Ve 0.9 |
+| dead_time_spread | at most 3 ns | 1.60 ns | 6.71 ns, missed: the mean is 4.9 ns above 30 ns at currents found without the loads, and three sigma is 1.8 ns |
+| energy_per_event | at most 5 pJ | 0.91 pJ | 1.13 pJ, fast_hot, Ve 0.9 |
+| energy_per_event_long | at most 5 pJ | 3.07 pJ | 3.57 pJ, fast_cold, Ve 0.9 |
+| quench_agreement | at most 50 % | 10.3 % | 20.3 %, slow_cold, Ve 0.9 |
+| no_stuck | at most 0 | 0 | 0 |
+| late_quench | at most 300 ps | 214.0 ps | 260.1 ps, slow_cold, Ve 0.9 |
+| reset_window | at most 2 ns | 0.90 ns | 1.35 ns, slow_hot, Ve 0.9 |
+| dead_time_repeat | -0.3 to 0.3 ns | 0.0003 ns | 0.0003 ns |
+| quench_time_rs | at most 300 ps | 243.4 ps | 311.1 ps, fast_cold, 2 kohm, Ve 0.9, missed (3 cases) |
+| recharge_time_rs | at most 600 ps | 187.7 ps | 227.8 ps |
+| quench_agreement_rs | at most 50 % | 37.7 % | 61.4 %, slow_cold, 2 kohm, Ve 0.9, missed |
+| quench_time_detect | at most 1000 ps | 679.5 ps | 1010.4 ps, slow_cold, 2 kohm, Ve 0.9, missed |
+| static_current (stretch) | at most 50 nA | 54.8 nA, missed | 54.8 nA, missed |
+| dead_time_5ns (stretch) | at most 5 ns | 6.76 ns, missed | 8.44 ns, missed |
+| dead_time_500ns (stretch) | at least 500 ns | 677.5 ns | 776.3 ns |
+
+The schematic column is `signoff run signoff/aqr_sg13g2.toml` on the inputs of commit c11d0ad. The spread row will be met once the settings are found on the extracted SG13G2 netlist, as on sky130 (finding L8). The rows at 2 kohm show that the SG13G2 sense loop needs the compact cluster of the sky130 repair before its layout, not after.
 
 ## Ring and faults
 
@@ -177,8 +207,8 @@ The three faults of the circuit must each fail a row of the specification. signo
 
 | Fault | Patch | Row | With the fault | Without it |
 |---|---|---|---|---|
-| m4_tenth | tests/faults/sky130/m4_tenth.patch: M4 as one finger of 0.6 um in the size table and the schematic; the layout keeps M4's old footprint for the placement, because at the new width the buses of the middle channel cannot be stacked | recharge_time | 5000 ps (no recharge) in all 10 runs | 316.0 ps at worst |
-| m3_gate_open | tests/faults/sky130/m3_gate_open.patch: the riser from M3's gate to the SENSE bus left out of the layout; the open gate sits at 0.27 V before the trigger at tt, so M3 is on and A and OUT are at VDD | quench_time | 5000 ps (not at rest) in all 10 runs | 260.6 ps at worst |
-| m5_gate_ground | tests/faults/sky130/m5_gate_ground.patch: M5's gate on VSS in the layout and the schematic, the VHOLD label kept on its bus | dead_time_max | 3.49 to 7.85 ns | 548.7 ns at worst |
+| m4_tenth | tests/faults/sky130/m4_tenth.patch: M4 as one finger of 0.6 um in the size table and the schematic; the layout keeps M4's old footprint for the placement, because at the new width the buses of the middle channel cannot be stacked | recharge_time | 5000 ps (no recharge) in all 10 runs | 328.4 ps at worst |
+| m3_gate_open | tests/faults/sky130/m3_gate_open.patch: the riser from M3's gate to the SENSE bus left out of the layout; the open gate sits at 0.27 V before the trigger at tt, so M3 is on and A and OUT are at VDD | quench_time | 5000 ps (not at rest) in all 10 runs | 268.0 ps at worst |
+| m5_gate_ground | tests/faults/sky130/m5_gate_ground.patch: M5's gate on VSS in the layout and the schematic, the VHOLD label kept on its bus | dead_time_max | 3.48 to 7.46 ns | 643.8 ns at worst |
 
-Each patch was built once on a copy and seen to fail its row before its entry went in, and signoff's faults check passes all five in the run above (144 s). m4_tenth passes DRC and LVS, m3_gate_open passes DRC and fails LVS as a layout fault must, and m5_gate_ground passes both.
+Each patch was built once on a copy and seen to fail its row before its entry went in, and signoff's faults check passes all five in the run above (364 s of wall time; the patches m4_tenth and m5_gate_ground were carried to the new lines of issue 27). m4_tenth passes DRC and LVS, m3_gate_open passes DRC and fails LVS as a layout fault must, and m5_gate_ground passes both.
