@@ -274,8 +274,9 @@ if dead_max_second_ns lt dead_max_ns
 end
 let window_max_ns = window * 1e9
 write deadtime_max.raw v(out)
-print dead_max_ns
-print dead_max_first_ns dead_max_second_ns window_max_ns again_max_ns fired_max
+* signoff's line of a run shows its first 30 names, so the row's figure and firing come first.
+print dead_max_ns fired_max
+print dead_max_first_ns dead_max_second_ns window_max_ns again_max_ns
 print rest_max_first rest_max_second paced_max_first paced_max_second
 rusage totalcputime
 .endc

@@ -728,7 +728,7 @@ fixed pixel are from the runs named in the last column.
      - serious
      - SG13G2 takes the sky130 topology: Nand1's NMOS at 3.0 um in two
        fingers with RSTN's device at RESET, M7 at 1.0/0.13, Inv3 at
-       1.0/0.13 and 0.30/0.5, the reset pull-up M12, M13 and M14 at
+       0.6/0.13 and 0.30/1.0, the reset pull-up M12, M13 and M14 at
        1.5/0.13, M9 at DLY, M10 at VDD and M15.
      - The SG13G2 schematic meets every row on its own. With the sky130
        wiring per net taken unchanged it meets every binding row but
@@ -760,7 +760,7 @@ fixed pixel are from the runs named in the last column.
      - M7 and Inv3's PMOS at 1.0/0.15 and M12, M13 and M14 at 2.0/0.15 on
        sky130, and the SG13G2 sizes of L22. A probe put the pulse at
        1.11 ns at tt and 1.69 ns at slow_cold on the extracted sky130
-       netlist, and at 0.84 to 1.35 ns on the SG13G2 schematic with the
+       netlist, and at 0.97 to 1.56 ns on the SG13G2 schematic with the
        wiring loads.
      - Met. The modes bench prints reset_ns, the wider reset pulse of
        its two reference runs, and the own row reset_window holds it at

@@ -219,8 +219,8 @@ proc sizing::node_a {design corner} {
     dict set parts m1 [expr {[gate $design $corner [part $design m1]] + [drain $design $corner [part $design m1] $length]}]
     foreach name {m3 m4 m11} { dict set parts $name [drain $design $corner [part $design $name] $length] }
     dict set parts inv1 [expr {[gate $design $corner [part $design inv1_p]] + [gate $design $corner [part $design inv1_n]]}]
-    # The reset pull-up on SENSE, where the size table has it, has its lower gate on A.
-    if {[dict exists $design sizes devices m13]} { dict set parts m13 [gate $design $corner [part $design m13]] }
+    # M13 of the reset pull-up on SENSE has its gate on A.
+    dict set parts m13 [gate $design $corner [part $design m13]]
     return $parts
 }
 

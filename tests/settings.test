@@ -117,10 +117,10 @@ test sweep-netlist-garbled {a file that is no extracted pixel fails} -body {
 # THE KITS' SETTINGS
 # The bias currents of benches/KIT/settings.spice give their dead times at tt, on the extracted netlist where the
 # pixel is drawn (within 1 %, and I_HOLD_MIN within 5 % of about 800 ns) and on the schematic elsewhere (5 %).
-# SG13G2's settings still come from its schematic sweep, which set I_HOLD_MIN for 600 ns.
+# SG13G2's settings still come from its schematic sweep, which sets I_HOLD_MIN for about 800 ns as on sky130.
 set jobs {}
 foreach kit {sky130 sg13g2} {
-    set targets [dict create i_30 30e-9 i_40 40e-9 i_300 300e-9 i_hold_min [expr {$kit eq "sky130" ? 800e-9 : 600e-9}]]
+    set targets [dict create i_30 30e-9 i_40 40e-9 i_300 300e-9 i_hold_min 800e-9]
     dict set kit_targets $kit $targets
     set design [sizing::load $kit]
     set text [spice::slurp [file join $root benches $kit settings.spice]]

@@ -55,7 +55,7 @@ test refined-m6 {the drop across M6 lengthens the dead time} -body {
 test node-a-sum {node A is the sum of its parts} -body {
     set parts [sizing::node_a $plain tt]
     near [sizing::total $parts] [expr {[dict get $parts spad] + [dict get $parts m1] + [dict get $parts m3]
-        + [dict get $parts m4] + [dict get $parts m11] + [dict get $parts inv1] + [dict get $parts wiring]}] 1e-9
+        + [dict get $parts m4] + [dict get $parts m11] + [dict get $parts inv1] + [dict get $parts m13] + [dict get $parts wiring]}] 1e-9
 } -result 1
 
 # CONDITIONS, A CASE ON EACH SIDE OF EACH LIMIT

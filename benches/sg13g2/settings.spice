@@ -6,10 +6,10 @@
 
 * BIAS CURRENTS INTO THE REPLICA
 * Set by sizing/sweep.tcl (make sweep) from the dead times at tt.
-.param i_30=28.4u
-.param i_40=21.03u
-.param i_300=2.676u
-.param i_hold_min=0.9917u
+.param i_30=28.7u
+.param i_40=21.17u
+.param i_300=2.654u
+.param i_hold_min=0.9818u
 
 * RSTN PULSE
 * The width that the datasheet states. The modes bench pulses RSTN for it during a dead time.

@@ -37,8 +37,8 @@ XINV2_P OUT SENSE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 XINV2_N OUT SENSE VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 
 * INV3, DLYB = NOT DLY
-XINV3_P DLYB DLY VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XINV3_N DLYB DLY VSS VSS sg13_lv_nmos w=0.30u l=0.5u ng=1
+XINV3_P DLYB DLY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XINV3_N DLYB DLY VSS VSS sg13_lv_nmos w=0.30u l=1.0u ng=1
 
 * NAND1, RESET = NOT (DLYB AND RSTN)
 XNAND1_PA RESET DLYB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1

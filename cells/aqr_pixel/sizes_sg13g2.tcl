@@ -28,8 +28,8 @@ device inv1_p pmos 0.30 0.13
 device inv1_n nmos_lvt 5.0 0.13 2
 device inv2_p pmos 1.5 0.13
 device inv2_n nmos 0.75 0.13
-device inv3_p pmos 1.0 0.13
-device inv3_n nmos 0.30 0.5
+device inv3_p pmos 0.6 0.13
+device inv3_n nmos 0.30 1.0
 device nand1_p pmos 1.5 0.13
 device nand1_n nmos 3.0 0.13 2
 

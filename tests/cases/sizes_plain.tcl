@@ -15,6 +15,12 @@ device m8 pmos 3.0 3.0
 # REGENERATIVE PULL-UP ON DLY
 device m9 pmos 0.42 0.15
 device m10 pmos 0.42 0.15
+device m15 pmos 0.42 0.15
+
+# RESET PULL-UP ON SENSE
+device m12 pmos 1.0 0.15
+device m13 pmos 1.0 0.15
+device m14 pmos 1.0 0.15
 
 # GATES
 device inv1_p pmos 0.42 0.5

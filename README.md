@@ -18,7 +18,7 @@ The library carries a compact active quenching and recharge (AQR) pixel for SPAD
 | `make check-ring` | runs tools/ring_check.py on build/KIT/aqr_pixel.gds for each kit in KIT |
 | `make extract` | runs `signoff extract` on the pixel of each kit in PIXEL_KITS, which writes build/extracted/aqr_pixel.spice; `make test` and `make sweep` run it first |
 
-`make test` runs the tests alone. Six targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, on the extracted netlist where the pixel is drawn, writes the tables and sets the bias currents in benches/KIT/settings.spice (I_30, I_40 and I_300 refined with the settings bench at tt to within 0.2 % of their dead times), `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md, and `make steps` runs each bench at the worst corner of its row as committed and against a 2 ps reference and writes the table into doc/steps.md. `tclsh sizing/loads.tcl sky130 --write` compares the capacitance of A, SENSE, DLY and RESET by hand with an AC run on the schematic and on the extracted netlist and writes the table into doc/layout.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40 and 300 ns at tt within 1 % and 800 ns within 5 % on the extracted sky130 netlist (on SG13G2, 30, 40, 300 and 600 ns within 5 % on the schematic), when doc/primitives.md no longer matches a fresh run, or when doc/steps.md no longer matches the benches or holds a case that fails.
+`make test` runs the tests alone. Six targets outside CI remake committed files: `make characterise` runs the device characterisation decks at every corner and writes sizing/devices_KIT.tcl, `make sizing` writes the hand numbers into doc/sizing.md, `make compare` writes the simulated dead time against the hand models there, `make sweep` runs the pixel over the bias current at every corner, on the extracted netlist where the pixel is drawn, writes the tables and sets the bias currents in benches/KIT/settings.spice (I_30, I_40 and I_300 refined with the settings bench at tt to within 0.2 % of their dead times), `make primitives` measures the MOS capacitors and the starved inverter at tt and writes them with their hand figures into doc/primitives.md, and `make steps` runs each bench at the worst corner of its row as committed and against a 2 ps reference and writes the table into doc/steps.md. `tclsh sizing/loads.tcl sky130 --write` compares the capacitance of A, SENSE, DLY and RESET by hand with an AC run on the schematic and on the extracted netlist and writes the table into doc/layout.md. A test fails when a device table no longer matches its size table, when doc/sizing.md no longer matches what sizing/report.tcl and sizing/compare.tcl give, when the bias currents no longer give 30, 40 and 300 ns at tt within 1 % and 800 ns within 5 % on the extracted sky130 netlist (on SG13G2, 30, 40, 300 and 800 ns within 5 % on the schematic), when doc/primitives.md no longer matches a fresh run, or when doc/steps.md no longer matches the benches or holds a case that fails.
 
 ## Ring check
 

@@ -54,7 +54,7 @@ What the figures change:
 - M1 (1.0/0.3 on sky130, 0.5/0.26 on SG13G2) and M2 are drawn small, because they only hold node A at rest and every femtofarad of their gate and drain slows the quench.
 - The diode M1 cannot hold node A at VSS: it sinks almost nothing below its threshold, while M3 leaks 0.55 nA at tt and 113 nA at fast_hot into A on sky130. Without more, A drifted to 0.2 to 0.44 V at rest, and at fast_hot the pixel fired on its own every 250 ns. A keeper M11 (NMOS, 0.42/0.7 on sky130 and 0.30/1.0 on SG13G2, gate on SENSE) from A to VSS holds A within 5 mV of VSS over 20 us at fast_hot. On sky130 it went from 0.42/1.0 to 0.42/0.7 in issue 27, which took gate off SENSE. It takes about 3 % of the avalanche current while SENSE is still high, which adds 20 to 30 ps to the quench at slow_cold. A longer keeper (L = 4 um) put 13 fF more on SENSE and lengthened the dead time at VSS by 0.5 ns.
 - DLY rises slowly through M5 and M6. Once Inv3 starts to switch, a regenerative pull-up snaps DLY to VDD: M10, gated by SENSE, from VDD in series with M9, gated by DLYB, to DLY. M10 opens as soon as SENSE rises, so M7 discharges DLY without a fight. M9 sits at DLY, so the node Z between them charges from VDD during the ramp while M9 keeps it off DLY. Z still follows DLY down through M9 at the end of the dead time, so M15 (PMOS, gate on DLY, 0.42/0.15 on sky130 and 0.30/0.13 on SG13G2) returns Z to VDD once DLY is low. Without M15 the extracted sky130 pixel gave every later event at I_30 0.34 to 0.44 ns less than the first, through 1.1 fF of wiring between Z and DLY (design review, L20). With M9 and M10 at 0.42 um the snap took several nanoseconds at I_HOLD_MIN and slow_cold, RESET crossed VDD/2 with M4 barely on, and recharge reached 610 to 760 ps on SG13G2. On SG13G2 they are 4 um each. On sky130 M9 is 2 um and M10 1 um, because M10's gate loads SENSE (SPAD series resistance, below); the slower snap lengthens recharge at slow_cold and Ve 0.9 V from 307 ps at 4 um to 367 ps, and 1 um gave 450 ps (recharge bench before the bias currents were set again).
-- Inv3's NMOS is long-channel, which holds its crowbar during the slow ramp for a 300 ns event (the crowbar condition below): 0.42/0.5 on sky130 and 0.30/0.5 on SG13G2. Its PMOS is 1.0/0.15 and 1.0/0.13, so DLYB rises in about 0.35 ns at slow_cold and the reset pulse ends sooner (design review, L24). On sky130 both devices were 0.42/0.5 before. At 0.42/1 the extracted pixel at slow_cold took 3.2 ns from DLY falling to DLYB rising, so RESET fell 12.1 ns after the trigger with VHOLD at VSS, past the 12 ns window of the modes bench's first event (Pixel layout, Design changes on the extracted netlist). A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
+- Inv3's NMOS is long-channel, which holds its crowbar during the slow ramp for a 300 ns event (the crowbar condition below): 0.42/0.5 on sky130 and 0.30/1.0 on SG13G2. Its PMOS is 1.0/0.15 on sky130, so DLYB rises in about 0.35 ns at slow_cold and the reset pulse ends sooner (design review, L24); both devices were 0.42/0.5 before. On SG13G2 the PMOS is 0.6/0.13: with 1.0/0.13 and an NMOS of 0.30/0.5 the crowbar by hand came to 0.85 pJ at tt against the 0.6 pJ of the condition, and these sizes give 0.57 pJ, with the reset pulse at most 1.05 ns on the schematic. At 0.42/1 the extracted pixel at slow_cold took 3.2 ns from DLY falling to DLYB rising, so RESET fell 12.1 ns after the trigger with VHOLD at VSS, past the 12 ns window of the modes bench's first event (Pixel layout, Design changes on the extracted netlist). A longer Inv3 NMOS (0.42/4) slowed DLYB and RESET.
 - Inv2 drives the 100 fF on OUT, whose rise is the time stamp of the event. On sky130 its PMOS is 3.5/0.16 and its NMOS 0.5/0.15, on SG13G2 1.5 and 0.75 um. The sky130 PMOS went from 2 to 1 um when the series resistance was taken up to 2 kohm, and then to 3.5 um for quench_time_detect (Quench over the series resistance, below). Its length of 0.16 um cuts its off current at fast_hot by about 100 nA against 0.15 um.
 - M7 discharges DLY once SENSE rises. It is 1.0/0.15 on sky130 and 1.0/0.13 on SG13G2, so DLY falls past the Inv3 trip in about 0.4 ns at slow_cold at the end of the dead time (design review, L24).
 - A reset pull-up on SENSE (M13, gated by A, from VDD to U, and M12, gated by DLYB, and M14, gated by RSTN, from U to SENSE; 2.0/0.15 each on sky130 and 1.5/0.13 on SG13G2) returns SENSE at the end of the dead time, or during an RSTN pulse, once A has fallen. Inv1's PMOS stays weak, so the trip that detects an avalanche stays low (Pixel layout, Design changes on the extracted netlist). At rest DLYB and RSTN hold M12 and M14 off, and M13 sits at VDD so that its channel does not couple A to SENSE while A rises. With M14 an RSTN pulse of 0.9 ns re-arms the extracted sky130 pixel in its dead time at every corner, and the datasheet states 1.5 ns.
@@ -320,8 +320,8 @@ Sizes of SG13G2 (um), from cells/aqr_pixel/sizes_sg13g2.tcl, with sg13g2's VHOLD
 | inv1_n | nmos_lvt | 5.0 | 0.13 | 2 |
 | inv2_p | pmos | 1.5 | 0.13 | 1 |
 | inv2_n | nmos | 0.75 | 0.13 | 1 |
-| inv3_p | pmos | 1.0 | 0.13 | 1 |
-| inv3_n | nmos | 0.30 | 0.5 | 1 |
+| inv3_p | pmos | 0.6 | 0.13 | 1 |
+| inv3_n | nmos | 0.30 | 1.0 | 1 |
 | nand1_p | pmos | 1.5 | 0.13 | 1 |
 | nand1_n | nmos | 3.0 | 0.13 | 2 |
 
@@ -343,46 +343,46 @@ Bias currents into the replica at tt by the refined model, from `tclsh sizing/re
 
 | Setting | Dead time, ns | I_HOLD, uA | VHOLD, V |
 |---|---|---|---|
-| I_30 | 30 | 27.676 | 0.632 |
-| I_40 | 40 | 20.723 | 0.664 |
-| I_300 | 300 | 2.747 | 0.815 |
-| I_HOLD_MIN | 600 | 1.372 | 0.847 |
+| I_30 | 30 | 27.592 | 0.632 |
+| I_40 | 40 | 20.660 | 0.665 |
+| I_300 | 300 | 2.738 | 0.815 |
+| I_HOLD_MIN | 600 | 1.368 | 0.847 |
 
 Hand figures at every corner, with the tt bias currents, from `tclsh sizing/report.tcl sg13g2`:
 
 | Corner | C_A, fF | Quench at Ve 0.9, ps | Quench at Ve 1.0, ps | Recharge, ps | Dead time at VSS, ns | Dead time at I_30, ns | Dead time at I_HOLD_MIN, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 73.0 | 96 | 97 | 51 | 2.44 | 30.0 | 600 |
-| slow_cold | 72.1 | 109 | 111 | 73 | 2.70 | 24.3 | 484 |
-| slow_hot | 72.6 | 108 | 111 | 77 | 3.44 | 24.9 | 497 |
-| fast_cold | 73.2 | 87 | 85 | 38 | 1.82 | 35.2 | 706 |
-| fast_hot | 73.7 | 85 | 84 | 43 | 2.44 | 36.6 | 734 |
+| tt | 73.0 | 96 | 97 | 51 | 2.43 | 30.0 | 600 |
+| slow_cold | 72.1 | 109 | 111 | 73 | 2.64 | 23.9 | 477 |
+| slow_hot | 72.6 | 108 | 111 | 77 | 3.40 | 24.8 | 494 |
+| fast_cold | 73.2 | 87 | 85 | 38 | 1.83 | 35.4 | 710 |
+| fast_hot | 73.7 | 85 | 84 | 43 | 2.47 | 37.2 | 746 |
 
 Dead time against VHOLD at tt, equation (3) as published and the refined model (strong inversion only), from `tclsh sizing/report.tcl sg13g2`:
 
 | VHOLD, V | Overdrive of M5, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 0.000 | 0.876 | 0.95 | 2.44 |
-| 0.106 | 0.770 | 1.08 | 3.03 |
-| 0.212 | 0.664 | 1.26 | 3.96 |
-| 0.318 | 0.558 | 1.49 | 5.54 |
-| 0.424 | 0.452 | 1.84 | 8.38 |
-| 0.529 | 0.347 | 2.41 | 14.22 |
-| 0.635 | 0.241 | 3.46 | 29.38 |
-| 0.741 | 0.135 | 6.19 | 93.48 |
-| 0.847 | 0.029 | 28.86 | weak inversion |
+| 0.000 | 0.876 | 0.95 | 2.43 |
+| 0.106 | 0.770 | 1.08 | 3.01 |
+| 0.212 | 0.664 | 1.26 | 3.95 |
+| 0.318 | 0.558 | 1.49 | 5.52 |
+| 0.424 | 0.452 | 1.84 | 8.36 |
+| 0.529 | 0.346 | 2.41 | 14.19 |
+| 0.635 | 0.241 | 3.47 | 29.32 |
+| 0.741 | 0.135 | 6.19 | 93.35 |
+| 0.847 | 0.029 | 28.99 | weak inversion |
 
 Dead time against the bias current at tt, from `tclsh sizing/report.tcl sg13g2`:
 
 | I_HOLD, uA | VHOLD, V | Equation (3), ns | Refined, ns |
 |---|---|---|---|
-| 1.0 | 0.861 | 54.17 | 822.89 |
-| 2.0 | 0.830 | 18.23 | 411.81 |
-| 5.0 | 0.781 | 8.77 | 164.99 |
-| 10.0 | 0.733 | 5.83 | 82.64 |
-| 20.0 | 0.668 | 4.02 | 41.44 |
-| 50.0 | 0.549 | 2.55 | 16.68 |
-| 100.0 | 0.419 | 1.83 | 8.42 |
+| 1.0 | 0.861 | 54.17 | 820.41 |
+| 2.0 | 0.830 | 18.23 | 410.57 |
+| 5.0 | 0.781 | 8.77 | 164.49 |
+| 10.0 | 0.733 | 5.83 | 82.40 |
+| 20.0 | 0.668 | 4.02 | 41.31 |
+| 50.0 | 0.549 | 2.55 | 16.63 |
+| 100.0 | 0.419 | 1.83 | 8.39 |
 
 Conditions, from `tclsh sizing/report.tcl sg13g2`:
 
@@ -390,7 +390,7 @@ Conditions, from `tclsh sizing/report.tcl sg13g2`:
 |---|---|---|---|
 | M4 width, um | 6.0 | at least 3.00 | met |
 | (I_M3 + Ve / R_S) R_on(M4) at slow_cold, Ve 1.0, V | 0.172 | below the Inv1 trip, 0.451 | met |
-| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.854 | at most 0.6 | not met |
+| Inv3 and Nand1 crowbar at tt, 300 ns, pJ | 0.570 | at most 0.6 | met |
 
 <!-- end of sizing sg13g2 -->
 
@@ -430,29 +430,29 @@ Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into
 
 <!-- compare sg13g2: made by tclsh sizing/compare.tcl sg13g2 --write -->
 
-Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.861 V, the replica's VHOLD at i_hold_min = 0.99 uA by the device table, from `tclsh sizing/compare.tcl sg13g2`:
+Dead time of the pixel schematic at tt and Ve = 0.9 V with VHOLD forced from VSS to 0.861 V, the replica's VHOLD at i_hold_min = 0.98 uA by the device table, from `tclsh sizing/compare.tcl sg13g2`:
 
 | VHOLD, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|
-| 0.000 | 0.876 | 4.482 | 4.482 | 0.000 | 2.44 | 0.95 | 0.55 | 0.21 |
-| 0.143 | 0.732 | 5.078 | 5.078 | 0.000 | 3.31 | 1.14 | 0.65 | 0.22 |
-| 0.287 | 0.589 | 6.365 | 6.365 | 0.000 | 4.99 | 1.42 | 0.78 | 0.22 |
-| 0.430 | 0.445 | 9.863 | 9.863 | 0.000 | 8.64 | 1.87 | 0.88 | 0.19 |
-| 0.574 | 0.302 | 20.327 | 20.327 | 0.000 | 18.69 | 2.76 | 0.92 | 0.14 |
-| 0.717 | 0.159 | 68.478 | 68.478 | 0.000 | 67.57 | 5.26 | 0.99 | 0.08 |
-| 0.861 | 0.015 | 800.094 | 800.094 | 0.000 | 7464.59 | 55.32 | 9.33 | 0.07 |
+| 0.000 | 0.876 | 4.790 | 4.790 | 0.000 | 2.43 | 0.95 | 0.51 | 0.20 |
+| 0.144 | 0.732 | 5.395 | 5.395 | 0.000 | 3.30 | 1.14 | 0.61 | 0.21 |
+| 0.287 | 0.589 | 6.696 | 6.696 | 0.000 | 4.98 | 1.42 | 0.74 | 0.21 |
+| 0.431 | 0.445 | 10.218 | 10.218 | 0.000 | 8.62 | 1.87 | 0.84 | 0.18 |
+| 0.574 | 0.302 | 20.699 | 20.699 | 0.000 | 18.67 | 2.76 | 0.90 | 0.13 |
+| 0.718 | 0.158 | 68.739 | 68.739 | 0.000 | 67.64 | 5.27 | 0.98 | 0.08 |
+| 0.861 | 0.015 | 799.546 | 799.546 | 0.000 | 7836.33 | 56.76 | 9.80 | 0.07 |
 
 Dead time of the pixel schematic at tt and Ve = 0.9 V with the bias current into the replica, from `tclsh sizing/compare.tcl sg13g2`:
 
 | I_HOLD, uA | VHOLD simulated, V | VHOLD by hand, V | Overdrive of M5, V | .meas, ns | Raw, ns | Raw against .meas, % | Refined, ns | Equation (3), ns | Refined / .meas | Equation (3) / .meas |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.99 (i_hold_min) | 0.861 | 0.861 | 0.015 | 799.561 | 799.561 | 0.000 | 829.77 | 55.32 | 1.04 | 0.07 |
-| 1.00 | 0.861 | 0.861 | 0.015 | 793.120 | 793.120 | 0.000 | 822.89 | 54.17 | 1.04 | 0.07 |
-| 2.00 | 0.831 | 0.830 | 0.045 | 399.607 | 399.607 | 0.000 | 411.81 | 18.23 | 1.03 | 0.05 |
-| 5.00 | 0.781 | 0.781 | 0.095 | 161.881 | 161.881 | 0.000 | 164.99 | 8.77 | 1.02 | 0.05 |
-| 10.00 | 0.733 | 0.733 | 0.143 | 82.187 | 82.187 | 0.000 | 82.64 | 5.83 | 1.01 | 0.07 |
-| 20.00 | 0.670 | 0.668 | 0.206 | 42.004 | 42.004 | 0.000 | 41.44 | 4.02 | 0.99 | 0.10 |
-| 50.00 | 0.551 | 0.549 | 0.325 | 17.606 | 17.606 | 0.000 | 16.68 | 2.55 | 0.95 | 0.14 |
+| 0.98 (i_hold_min) | 0.861 | 0.861 | 0.015 | 799.459 | 799.459 | 0.000 | 835.60 | 56.76 | 1.05 | 0.07 |
+| 1.00 | 0.861 | 0.861 | 0.015 | 785.174 | 785.174 | 0.000 | 820.41 | 54.17 | 1.04 | 0.07 |
+| 2.00 | 0.831 | 0.830 | 0.045 | 395.979 | 395.979 | 0.000 | 410.57 | 18.23 | 1.04 | 0.05 |
+| 5.00 | 0.781 | 0.781 | 0.095 | 160.999 | 160.999 | 0.000 | 164.49 | 8.77 | 1.02 | 0.05 |
+| 10.00 | 0.733 | 0.733 | 0.143 | 82.093 | 82.092 | 0.000 | 82.40 | 5.83 | 1.00 | 0.07 |
+| 20.00 | 0.670 | 0.668 | 0.206 | 42.225 | 42.225 | 0.000 | 41.31 | 4.02 | 0.98 | 0.10 |
+| 50.00 | 0.551 | 0.549 | 0.325 | 17.952 | 17.952 | 0.000 | 16.63 | 2.55 | 0.93 | 0.14 |
 
 <!-- end of compare sg13g2 -->
 
@@ -601,58 +601,58 @@ Dead time, ns:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.5 | 1572.5 | 1335.6 | 1332.7 | 1767.7 | 1276.7 |
-| 0.7 | 1128.6 | 956.9 | 956.4 | 1275.9 | 997.2 |
-| 1.0 | 793.4 | 672.4 | 672.7 | 900.7 | 752.1 |
-| 1.5 | 531.3 | 450.6 | 451.0 | 605.1 | 534.9 |
-| 2.0 | 399.8 | 339.5 | 339.8 | 456.0 | 415.8 |
-| 3.0 | 268.0 | 228.2 | 228.3 | 306.0 | 288.5 |
-| 5.0 | 162.1 | 138.7 | 138.7 | 185.2 | 179.8 |
-| 10.0 | 82.2 | 71.2 | 71.0 | 93.8 | 93.3 |
-| 20.0 | 42.0 | 37.0 | 36.8 | 47.7 | 48.1 |
-| 30.0 | 28.5 | 25.5 | 25.3 | 32.1 | 32.6 |
-| 50.0 | 17.6 | 16.2 | 16.0 | 19.6 | 20.1 |
+| 0.5 | 1555.9 | 1298.3 | 1310.1 | 1762.1 | 1292.6 |
+| 0.7 | 1117.1 | 930.8 | 940.8 | 1272.0 | 1009.8 |
+| 1.0 | 785.7 | 654.6 | 662.3 | 898.1 | 761.7 |
+| 1.5 | 526.5 | 439.3 | 444.7 | 603.5 | 541.8 |
+| 2.0 | 396.4 | 331.4 | 335.5 | 455.0 | 421.3 |
+| 3.0 | 266.0 | 223.3 | 225.8 | 305.5 | 292.4 |
+| 5.0 | 161.2 | 136.3 | 137.7 | 185.1 | 182.3 |
+| 10.0 | 82.1 | 70.5 | 71.0 | 94.0 | 94.9 |
+| 20.0 | 42.2 | 37.1 | 37.2 | 47.9 | 49.1 |
+| 30.0 | 28.8 | 25.7 | 25.8 | 32.4 | 33.4 |
+| 50.0 | 17.9 | 16.5 | 16.5 | 19.9 | 20.7 |
 
 Recharge, ps:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.5 | 107 | 185 | 193 | 74 | 82 |
-| 0.7 | 110 | 184 | 193 | 74 | 78 |
-| 1.0 | 110 | 198 | 193 | 73 | 79 |
-| 1.5 | 111 | 184 | 188 | 80 | 82 |
-| 2.0 | 110 | 184 | 189 | 69 | 82 |
-| 3.0 | 113 | 198 | 184 | 79 | 78 |
-| 5.0 | 111 | 185 | 192 | 74 | 81 |
-| 10.0 | 111 | 180 | 190 | 69 | 82 |
-| 20.0 | 110 | 182 | 188 | 74 | 79 |
-| 30.0 | 110 | 173 | 186 | 70 | 82 |
-| 50.0 | 109 | 165 | 177 | 71 | 81 |
+| 0.5 | 128 | 232 | 224 | 80 | 84 |
+| 0.7 | 126 | 238 | 224 | 83 | 89 |
+| 1.0 | 126 | 231 | 221 | 80 | 84 |
+| 1.5 | 127 | 231 | 228 | 83 | 87 |
+| 2.0 | 127 | 225 | 221 | 79 | 85 |
+| 3.0 | 129 | 232 | 220 | 80 | 84 |
+| 5.0 | 126 | 233 | 223 | 84 | 86 |
+| 10.0 | 127 | 231 | 223 | 80 | 84 |
+| 20.0 | 131 | 221 | 220 | 81 | 85 |
+| 30.0 | 125 | 203 | 210 | 82 | 86 |
+| 50.0 | 130 | 197 | 208 | 80 | 88 |
 
 Energy per event, pJ:
 
 | I_HOLD, uA | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.5 | 4.42 | 0.86 | 1.47 | 12.63 | 8.89 |
-| 0.7 | 3.33 | 0.72 | 1.17 | 9.39 | 7.29 |
-| 1.0 | 2.50 | 0.62 | 0.94 | 6.89 | 5.81 |
-| 1.5 | 1.85 | 0.52 | 0.74 | 4.88 | 4.45 |
-| 2.0 | 1.52 | 0.48 | 0.65 | 3.87 | 3.67 |
-| 3.0 | 1.18 | 0.45 | 0.56 | 2.81 | 2.81 |
-| 5.0 | 0.91 | 0.40 | 0.49 | 1.96 | 2.03 |
-| 10.0 | 0.69 | 0.37 | 0.42 | 1.31 | 1.38 |
-| 20.0 | 0.59 | 0.36 | 0.39 | 0.98 | 1.03 |
-| 30.0 | 0.55 | 0.35 | 0.37 | 0.85 | 0.90 |
-| 50.0 | 0.52 | 0.35 | 0.36 | 0.77 | 0.79 |
+| 0.5 | 3.07 | 0.74 | 1.15 | 8.31 | 5.86 |
+| 0.7 | 2.36 | 0.65 | 0.94 | 6.24 | 4.83 |
+| 1.0 | 1.82 | 0.56 | 0.77 | 4.64 | 3.91 |
+| 1.5 | 1.38 | 0.49 | 0.64 | 3.35 | 3.05 |
+| 2.0 | 1.16 | 0.45 | 0.57 | 2.71 | 2.56 |
+| 3.0 | 0.95 | 0.42 | 0.51 | 2.04 | 2.02 |
+| 5.0 | 0.76 | 0.41 | 0.45 | 1.49 | 1.53 |
+| 10.0 | 0.62 | 0.38 | 0.41 | 1.08 | 1.13 |
+| 20.0 | 0.55 | 0.36 | 0.38 | 0.86 | 0.91 |
+| 30.0 | 0.53 | 0.35 | 0.38 | 0.78 | 0.83 |
+| 50.0 | 0.51 | 0.35 | 0.37 | 0.74 | 0.75 |
 
 The settings at tt, written into benches/sg13g2/settings.spice:
 
 | Setting | uA |
 |---|---|
-| I_30 | 28.4 |
-| I_40 | 21 |
-| I_300 | 2.68 |
-| I_HOLD_MIN | 0.992 |
+| I_30 | 28.7 |
+| I_40 | 21.2 |
+| I_300 | 2.65 |
+| I_HOLD_MIN | 0.982 |
 
 <!-- end of sweep sg13g2 -->
 
