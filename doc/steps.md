@@ -29,7 +29,7 @@ Each bench prints 0/1 firing figures beside its figures:
 | Bench | Firing figures |
 |---|---|
 | quench, recharge, deadmc, leak | fired |
-| deadtime | fired_min, fired_max |
+| deadtime | fired_min, fired_max, fired_30 |
 | energy | fired, fired_long |
 | modes | stuck |
 
@@ -43,8 +43,8 @@ signoff sim exits 1 when a row misses, and `--at` sets the conditions of every r
 
 ## Misses and limits
 
-- deadmc's figure dead_ns is the dead time less 30 ns, an offset near zero on SG13G2, so 2 % of it is under a picosecond. There it misses by 3.11 % while the widths differ by 0.5 ps (run of 2026-12-24), and the case stays in and is listed in tests/misses; the width_ns cases hold the same runs to the width itself. On sky130 the bias currents are now set on the extracted netlist, so the schematic that this check runs gives 23.5 ns at I_30 and an offset of -6.50 ns, which the reference meets within 0.01 %. The settings cases on sky130 miss their own rows in both runs for the same reason; those rows are met on the extracted netlist in signoff.
-- Pacing with breakpoints is fragile in the SPAD junction: with the coupling capacitor at 1 nF, paced runs stopped with a timestep too small, and at 100 pF a pace of 5 ps still stopped sky130 recharge runs that pass at 10 and 20 ps, and a deadtime cap of 2 ns stopped the SG13G2 run at tt. Every run of the committed settings and of the references goes through; a change of pace or cap can stop a run, which then fails its row rather than passing.
+- deadmc's figure dead_ns is the dead time less 30 ns, an offset near zero on SG13G2, so 2 % of it is under a picosecond; it met that bound in the run of 2026-12-24 with 0.58 %, and the width_ns cases hold the same runs to the width itself. On sky130 the bias currents are set on the extracted netlist, so the schematic that this check runs gives 23.5 ns at I_30 and an offset of -6.45 ns, which the reference meets within 0.04 %. The settings cases on sky130 miss their own rows in both runs for the same reason; those rows are met on the extracted netlist in signoff.
+- Pacing with breakpoints is fragile in the SPAD junction: with the coupling capacitor at 1 nF, paced runs stopped with a timestep too small, and at 100 pF a pace of 5 ps still stopped sky130 recharge runs that pass at 10 and 20 ps, and a deadtime cap of 2 ns stopped the SG13G2 run at tt. Every run of the committed settings and of the references goes through; a change of pace or cap can stop a run, which then fails its row rather than passing. The reference run of sky130 recharge at slow_cold and Ve 0.9 V (the committed pixel of issue 27) stops with a timestep too small at 516.7 ns, at the node of the RSTN source, while the committed run gives 183.2 ps and the same case at Ve 1.0 V meets its reference within 0.16 %; that case fails and is listed in tests/misses.
 - deadmc runs at tt without mismatch here; its 40 samples are not run against a reference.
 
 ## Running
@@ -70,10 +70,10 @@ Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-24 in 7 min, g
 | sky130 | recharge | slow_cold | ve=0.9 | recharge_ps | 183.2 | - | - | fired 1/- | fail: reference: signoff sim printed a line that cannot be read: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.16654e-07, timestep = 2.5e-22: trouble with node "vrstn#branch", tran simulation(s) aborted and 1 more |
 | sky130 | recharge | slow_cold | ve=1.0 | recharge_ps | 183.2 | 182.9 | 0.16 | fired 1/1 | pass |
 | sky130 | recharge | slow_cold | ve=0.9 spad_series=2000 | recharge_ps | 183.2 | 183.1 | 0.05 | fired 1/1 | pass |
-| sky130 | deadtime | slow_cold | ve=0.9 | dead_min_ns | 5.1626 | 5.1629 | -0.01 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
-| sky130 | deadtime | slow_cold | ve=0.9 | dead_30_second_ns | 19.671 | 19.67 | 0.01 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
-| sky130 | deadtime | fast_hot | ve=0.9 | dead_max_ns | 553.38 | 553.19 | 0.03 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
-| sky130 | deadtime | fast_hot | ve=1.0 | dead_max_ns | 553.53 | 553.35 | 0.03 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
+| sky130 | deadtime | slow_cold | ve=0.9 | dead_min_ns | 5.1626 | 5.1629 | -0.01 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass, with row dead_time_5ns missed in both runs |
+| sky130 | deadtime | slow_cold | ve=0.9 | dead_30_second_ns | 19.671 | 19.67 | 0.01 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass, with row dead_time_5ns missed in both runs |
+| sky130 | deadtime | fast_hot | ve=0.9 | dead_max_ns | 553.38 | 553.19 | 0.03 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass |
+| sky130 | deadtime | fast_hot | ve=1.0 | dead_max_ns | 553.53 | 553.35 | 0.03 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass |
 | sky130 | deadmc | tt | - | dead_ns | -6.4518 | -6.4544 | 0.04 | fired 1/1 | pass |
 | sky130 | deadmc | tt | - | width_ns | 23.548 | 23.546 | 0.01 | fired 1/1 | pass |
 | sky130 | settings | tt | - | dead_30_ns | 23.548 | 23.546 | 0.01 | fired_30 1/1, fired_40 1/1, fired_300 1/1 | pass, with rows dead_time_30, dead_time_300, dead_time_40 missed in both runs |
@@ -84,7 +84,7 @@ Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-24 in 7 min, g
 | sky130 | modes | slow_cold | ve=0.9 | late_quench_ps | 216.42 | 218.69 | -1.04 | stuck 0/0 | pass |
 | sky130 | modes | slow_cold | ve=0.9 | reset_ns | 0.8969 | 0.8975 | -0.07 | stuck 0/0 | pass |
 
-Checksum of the inputs (SHA-256): cf4dd839f1a2a7b96cd0ba5a7a966b49753422a0d39f5111dd6f82eca89e8a1f
+Checksum of the inputs (SHA-256): 229b1630432d9928ff210447f6fe211b31f1e798fa74b253024586581eb7685a
 
 <!-- end of steps sky130 -->
 
@@ -97,24 +97,24 @@ Made by `tclsh sizing/steps.tcl sky130 sg13g2 --write` on 2026-12-24 in 7 min, g
 | Kit | Bench | Corner | At | Figure | Committed | Reference | Difference, % | Firing, committed/reference | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2 | quench | slow_cold | ve=0.9 | quench_ps | 178.32 | 178.32 | 0.00 | fired 1/1 | pass |
-| sg13g2 | quench | slow_cold | ve=0.9 spad_series=2000 | quench_ps | 243.37 | 243.37 | 0.00 | fired 1/1 | pass |
-| sg13g2 | quench | slow_cold | ve=0.9 spad_series=2000 | detect_ps | 679.54 | 679.54 | 0.00 | fired 1/1 | pass |
-| sg13g2 | recharge | slow_cold | ve=0.9 | recharge_ps | 187.8 | 187.8 | 0.00 | fired 1/1 | pass |
-| sg13g2 | recharge | slow_cold | ve=1.0 | recharge_ps | 187.8 | 187.7 | 0.05 | fired 1/1 | pass |
-| sg13g2 | recharge | slow_cold | ve=0.9 spad_series=2000 | recharge_ps | 187.7 | 187.7 | 0.00 | fired 1/1 | pass |
-| sg13g2 | deadtime | slow_hot | ve=1.0 | dead_min_ns | 6.7648 | 6.7645 | 0.00 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
-| sg13g2 | deadtime | slow_hot | ve=1.0 | dead_30_second_ns | 26.571 | 26.57 | 0.00 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
-| sg13g2 | deadtime | fast_hot | ve=0.9 | dead_max_ns | 757.46 | 757.46 | 0.00 | fired_min 1/1, fired_max -/-, fired_30 1/1 | fail: the committed run printed no fired_max; the reference run printed no fired_max |
-| sg13g2 | deadmc | tt | - | dead_ns | 0.02513 | 0.02571 | -2.26 | fired 1/1 | fail: dead_ns differs from the reference by -2.26 %, more than 2 % |
-| sg13g2 | deadmc | tt | - | width_ns | 30.025 | 30.026 | 0.00 | fired 1/1 | pass |
-| sg13g2 | energy | fast_hot | ve=0.9 | event_pj | 0.91391 | 0.91326 | 0.07 | fired 1/1, fired_long 1/1 | pass |
-| sg13g2 | energy | fast_cold | ve=0.9 | event_long_pj | 3.0699 | 3.0699 | 0.00 | fired 1/1, fired_long 1/1 | pass |
-| sg13g2 | energy | fast_cold | ve=1.0 | event_long_pj | 3.0719 | 3.0719 | 0.00 | fired 1/1, fired_long 1/1 | pass |
-| sg13g2 | leak | fast_hot | - | static_na | 54.765 | 54.765 | 0.00 | fired 0/0 | pass, with row static_current missed in both runs |
+| sg13g2 | quench | slow_cold | ve=0.9 spad_series=2000 | quench_ps | 243.38 | 243.38 | 0.00 | fired 1/1 | pass |
+| sg13g2 | quench | slow_cold | ve=0.9 spad_series=2000 | detect_ps | 679.49 | 679.49 | 0.00 | fired 1/1 | pass |
+| sg13g2 | recharge | slow_cold | ve=0.9 | recharge_ps | 235 | 235 | 0.00 | fired 1/1 | pass |
+| sg13g2 | recharge | slow_cold | ve=1.0 | recharge_ps | 234.9 | 234.8 | 0.04 | fired 1/1 | pass |
+| sg13g2 | recharge | slow_cold | ve=0.9 spad_series=2000 | recharge_ps | 235 | 235 | 0.00 | fired 1/1 | pass |
+| sg13g2 | deadtime | slow_hot | ve=1.0 | dead_min_ns | 7.2412 | 7.2402 | 0.01 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass, with row dead_time_5ns missed in both runs |
+| sg13g2 | deadtime | slow_hot | ve=1.0 | dead_30_second_ns | 26.807 | 26.806 | 0.00 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass, with row dead_time_5ns missed in both runs |
+| sg13g2 | deadtime | fast_hot | ve=0.9 | dead_max_ns | 773.35 | 773.36 | 0.00 | fired_min 1/1, fired_max 1/1, fired_30 1/1 | pass |
+| sg13g2 | deadmc | tt | - | dead_ns | 0.02084 | 0.02072 | 0.58 | fired 1/1 | pass |
+| sg13g2 | deadmc | tt | - | width_ns | 30.021 | 30.021 | 0.00 | fired 1/1 | pass |
+| sg13g2 | energy | fast_hot | ve=0.9 | event_pj | 0.82211 | 0.82147 | 0.08 | fired 1/1, fired_long 1/1 | pass |
+| sg13g2 | energy | fast_cold | ve=0.9 | event_long_pj | 2.2045 | 2.2045 | 0.00 | fired 1/1, fired_long 1/1 | pass |
+| sg13g2 | energy | fast_cold | ve=1.0 | event_long_pj | 2.2065 | 2.2065 | 0.00 | fired 1/1, fired_long 1/1 | pass |
+| sg13g2 | leak | fast_hot | - | static_na | 54.81 | 54.81 | 0.00 | fired 0/0 | pass, with row static_current missed in both runs |
 | sg13g2 | modes | slow_cold | ve=0.9 | late_quench_ps | 214.02 | 215.21 | -0.55 | stuck 0/0 | pass |
-| sg13g2 | modes | slow_cold | ve=0.9 | reset_ns | 0.8946 | 0.8949 | -0.03 | stuck 0/0 | pass |
-| sg13g2 | modes | slow_hot | ve=0.9 | late_quench_ps | 195.03 | 196.5 | -0.75 | stuck 0/0 | pass |
+| sg13g2 | modes | slow_cold | ve=0.9 | reset_ns | 1.0563 | 1.0571 | -0.08 | stuck 0/0 | pass |
+| sg13g2 | modes | slow_hot | ve=0.9 | late_quench_ps | 195.02 | 196.49 | -0.75 | stuck 0/0 | pass |
 
-Checksum of the inputs (SHA-256): cf4dd839f1a2a7b96cd0ba5a7a966b49753422a0d39f5111dd6f82eca89e8a1f
+Checksum of the inputs (SHA-256): 229b1630432d9928ff210447f6fe211b31f1e798fa74b253024586581eb7685a
 
 <!-- end of steps sg13g2 -->
