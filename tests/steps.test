@@ -77,9 +77,14 @@ test steps-judge-fired-gained {firing 0 as committed and 1 in the reference fail
 } -result {0 {fired 0/1}}
 
 test steps-judge-second-firing {a change of the second firing figure of deadtime fails} -body {
-    set verdict [steps::judge deadtime dead_max_ns {dead_max_ns 388 fired_min 1 fired_max 1} {dead_max_ns 388 fired_min 1 fired_max 0}]
+    set verdict [steps::judge deadtime dead_max_ns {dead_max_ns 388 fired_min 1 fired_max 1 fired_30 1} {dead_max_ns 388 fired_min 1 fired_max 0 fired_30 1}]
     list [dict get $verdict pass] [dict get $verdict firing]
-} -result {0 {fired_min 1/1, fired_max 1/0}}
+} -result {0 {fired_min 1/1, fired_max 1/0, fired_30 1/1}}
+
+test steps-judge-third-firing {a change of the firing at I_30 of deadtime fails} -body {
+    set verdict [steps::judge deadtime dead_max_ns {dead_max_ns 388 fired_min 1 fired_max 1 fired_30 0} {dead_max_ns 388 fired_min 1 fired_max 1 fired_30 1}]
+    list [dict get $verdict pass] [dict get $verdict firing]
+} -result {0 {fired_min 1/1, fired_max 1/1, fired_30 0/1}}
 
 test steps-judge-stuck {modes with stuck the same in both runs passes} -body {
     dict get [steps::judge modes late_quench_ps {late_quench_ps 120 stuck 0} {late_quench_ps 121 stuck 0}] pass
