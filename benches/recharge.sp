@@ -21,8 +21,10 @@ vwindow_at window_at 0 {window_max}
 * Each pace source puts a breakpoint every pace over its span, which holds the step there to at most pace, and
 * coarse caps it elsewhere. The event span covers the trigger, the avalanche and the quench. The reset span lies
 * beyond the run in the first pass, and the second pass places it around the rise of RESET found in the first.
+* With coarse at 2 ns the SG13G2 run at tt and Ve 1.0 V stopped with a timestep too small in the SPAD's kit diode
+* at the rise of RESET, as the deadtime bench once did.
 .param pace=10p
-.param coarse=2n
+.param coarse=1n
 .param event_span=2n
 .param reset_from=1
 .param reset_span=15n
