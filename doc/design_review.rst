@@ -732,7 +732,7 @@ fixed pixel are from the runs named in the last column.
        1.5/0.13, M9 at DLY, M10 at VDD and M15.
      - The SG13G2 schematic meets every row on its own. With the sky130
        wiring per net taken unchanged it meets every binding row but
-       dead_time_spread, whose mean moves 4.9 ns at currents found
+       dead_time_spread, whose mean moves about 5 ns at currents found
        without the loads (finding L8), and misses the rows at 2 kohm
        narrowly (Pixel layout, SG13G2 with estimated wire loads). The
        SG13G2 layout is not drawn.
@@ -744,9 +744,11 @@ fixed pixel are from the runs named in the last column.
      - moderate
      - M14, a PMOS gated by RSTN from U to SENSE beside M12, on both
        kits. The shortest pulse that re-arms the extracted sky130 pixel
-       is 0.9 ns at slow_cold (0.5 to 0.8 ns at the other corners), and
-       0.5 ns re-arms the SG13G2 schematic at every corner. The datasheet
-       states 1.5 ns, rstn_width in each kit's bench settings.
+       is 0.9 ns at slow_cold (0.5 to 0.8 ns at the other corners), found
+       on the netlist of commit e86af25. 0.5 ns re-armed the SG13G2
+       schematic at every corner and Ve 0.9 V before its Inv3 took its
+       present sizes. The datasheet states 1.5 ns, rstn_width in each
+       kit's bench settings.
      - Met. The modes bench pulls RSTN low for rstn_width in a dead time
        at the longest setting and counts a pixel that is not re-armed or
        not at rest afterwards in no_stuck, on both kits.
@@ -760,7 +762,7 @@ fixed pixel are from the runs named in the last column.
      - M7 and Inv3's PMOS at 1.0/0.15 and M12, M13 and M14 at 2.0/0.15 on
        sky130, and the SG13G2 sizes of L22. A probe put the pulse at
        1.11 ns at tt and 1.69 ns at slow_cold on the extracted sky130
-       netlist, and at 0.97 to 1.56 ns on the SG13G2 schematic with the
+       netlist, and at 0.64 to 1.57 ns on the SG13G2 schematic with the
        wiring loads.
      - Met. The modes bench prints reset_ns, the wider reset pulse of
        its two reference runs, and the own row reset_window holds it at

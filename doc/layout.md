@@ -166,31 +166,31 @@ The largest series resistance that the extracted pixel serves at every corner an
 
 ## SG13G2 with estimated wire loads
 
-The SG13G2 layout is not drawn. Its schematic took the sky130 topology (doc/sizing.md, Choices) and was run once with the wiring of each net of the extracted sky130 pixel added as a capacitor to VSS, taken unchanged, because the SG13G2 devices and tracks are of the same size as sky130's: A 13.7, SENSE 24.8, DLY 11.7, DLYB 9.1, RESET 8.1, U 5.5, RSTN 5.4, OUT 4.7, Z 4.2, W 4.0, VHOLD 3.4 and X 2.0 fF. The run is `signoff run signoff/aqr_sg13g2.toml --only spec` on a copy of the inputs of commit d0d7187 with those capacitors in cells/aqr_pixel/sg13g2.spice, at the bias currents found on the unloaded schematic:
+The SG13G2 layout is not drawn. Its schematic took the sky130 topology (doc/sizing.md, Choices) and was run once with the wiring of each net of the extracted sky130 pixel added as a capacitor to VSS, taken unchanged, because the SG13G2 devices and tracks are of the same size as sky130's: A 13.7, SENSE 24.8, DLY 11.7, DLYB 9.1, RESET 8.1, U 5.5, RSTN 5.4, OUT 4.7, Z 4.2, W 4.0, VHOLD 3.4 and X 2.0 fF. The run is `signoff run signoff/aqr_sg13g2.toml --only spec` on a copy of the inputs of commit d60cb7a with those capacitors in cells/aqr_pixel/sg13g2.spice, at the bias currents found on the unloaded schematic. The schematic column is `signoff run signoff/aqr_sg13g2.toml` on the inputs of commit b5a10a7, except recharge_time: that run stopped at tt and Ve 1.0 V with a timestep too small, which the 1 ns step cap of commit aa5365c mends, and its figure is from a deck of the recharge bench at that cap at every corner.
 
 | Row | Limit | Schematic | With the loads |
 |---|---|---|---|
 | quench_time | at most 300 ps | 178.3 ps | 230.2 ps, slow_cold, Ve 0.9 |
-| recharge_time | at most 600 ps | 187.8 ps | 227.6 ps, slow_hot, Ve 0.9 |
-| dead_time_min | at most 10 ns | 6.76 ns | 8.44 ns, slow_hot, Ve 1.0 |
-| dead_time_max | at least 300 ns | 677.5 ns | 776.3 ns, slow_cold, Ve 0.9 |
-| dead_time_spread | at most 3 ns | 1.60 ns | 6.71 ns, missed: the mean is 4.9 ns above 30 ns at currents found without the loads, and three sigma is 1.8 ns |
-| energy_per_event | at most 5 pJ | 0.91 pJ | 1.13 pJ, fast_hot, Ve 0.9 |
-| energy_per_event_long | at most 5 pJ | 3.07 pJ | 3.57 pJ, fast_cold, Ve 0.9 |
+| recharge_time | at most 600 ps | 235.0 ps | 271.7 ps, slow_hot, Ve 0.9 |
+| dead_time_min | at most 10 ns | 7.24 ns | 9.13 ns, slow_hot, Ve 1.0 |
+| dead_time_max | at least 300 ns | 666.2 ns | 764.5 ns, slow_cold, Ve 0.9 |
+| dead_time_spread | at most 3 ns | 1.52 ns | 6.79 ns, missed: the mean lies about 5 ns above 30 ns at currents found without the loads |
+| energy_per_event | at most 5 pJ | 0.82 pJ | 1.03 pJ, fast_hot, Ve 0.9 |
+| energy_per_event_long | at most 5 pJ | 2.21 pJ | 2.59 pJ, fast_cold, Ve 0.9 |
 | quench_agreement | at most 50 % | 10.3 % | 20.3 %, slow_cold, Ve 0.9 |
 | no_stuck | at most 0 | 0 | 0 |
 | late_quench | at most 300 ps | 214.0 ps | 260.1 ps, slow_cold, Ve 0.9 |
-| reset_window | at most 2 ns | 0.90 ns | 1.35 ns, slow_hot, Ve 0.9 |
-| dead_time_repeat | -0.3 to 0.3 ns | 0.0003 ns | 0.0003 ns |
+| reset_window | at most 2 ns | 1.06 ns | 1.57 ns, slow_hot, Ve 0.9 |
+| dead_time_repeat | -0.3 to 0.3 ns | 0.0005 ns | 0.0001 ns |
 | quench_time_rs | at most 300 ps | 243.4 ps | 311.1 ps, fast_cold, 2 kohm, Ve 0.9, missed (3 cases) |
-| recharge_time_rs | at most 600 ps | 187.7 ps | 227.8 ps |
+| recharge_time_rs | at most 600 ps | 235 ps | 271.7 ps |
 | quench_agreement_rs | at most 50 % | 37.7 % | 61.4 %, slow_cold, 2 kohm, Ve 0.9, missed |
 | quench_time_detect | at most 1000 ps | 679.5 ps | 1010.4 ps, slow_cold, 2 kohm, Ve 0.9, missed |
 | static_current (stretch) | at most 50 nA | 54.8 nA, missed | 54.8 nA, missed |
-| dead_time_5ns (stretch) | at most 5 ns | 6.76 ns, missed | 8.44 ns, missed |
-| dead_time_500ns (stretch) | at least 500 ns | 677.5 ns | 776.3 ns |
+| dead_time_5ns (stretch) | at most 5 ns | 7.24 ns, missed | 9.13 ns, missed |
+| dead_time_500ns (stretch) | at least 500 ns | 666.2 ns | 764.5 ns |
 
-The schematic column is `signoff run signoff/aqr_sg13g2.toml` on the inputs of commit c11d0ad. The spread row will be met once the settings are found on the extracted SG13G2 netlist, as on sky130 (finding L8). The rows at 2 kohm show that the SG13G2 sense loop needs the compact cluster of the sky130 repair before its layout, not after.
+The spread row will be met once the settings are found on the extracted SG13G2 netlist, as on sky130 (finding L8). The rows at 2 kohm show that the SG13G2 sense loop needs the compact cluster of the sky130 repair before its layout, not after, and dead_time_min with the loads leaves 8.7 % of margin.
 
 ## Ring and faults
 

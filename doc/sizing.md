@@ -496,7 +496,7 @@ The modes bench (benches/modes.tcl, a command that signoff runs once per corner 
 
 At the longest setting one more run pulls RSTN low in the dead time, for rstn_width of benches/KIT/settings.spice (1.5 ns on both kits), which is the width that the datasheet states. RSTN falls through half of VDD 20 ns after OUT rises in the reference run of the same corner and Ve, with edges of 100 ps, and a second trigger follows 30 ns after RSTN rises. The pixel counts as re-armed when OUT falls within 20 ns of RSTN rising, A, OUT and RESET then stay below a tenth of VDD with no avalanche current until the trigger, that trigger avalanches and quenches (A above 90 % of VDD), and the pixel is at rest four dead times later. Otherwise stuck is 1 (L23). The bound of 20 ns lies far inside the dead time of the longest setting, so a pixel that RSTN did not re-arm cannot pass by reaching the end of its dead time, and the case fails when the reference dead time ends within the bound. The spans from RSTN falling to 5 ns after it rises and around the trigger are paced at pace_step, and the time between at plateau_step. The bench also prints reset_ns, the wider of the two reference runs' reset pulses (RESET above half of VDD), for the own row reset_window (L24). A reference run without both edges of RESET, or not at rest before its trigger, gives its window instead.
 
-On the extracted sky130 netlist of commit e86af25 (keeper M11 at 0.42/0.5) a 1 ns pulse re-armed the pixel at tt and slow_cold at both Ve, with OUT falling 0.38 and 2.29 ns after RSTN rises, and reset_ns was 1.11 ns at tt and 1.70 ns at slow_cold. On the same netlist a scratch sweep of the width in 0.1 ns steps (trigger at 10 ns, I_HOLD_MIN, RSTN falling at 30 ns, paced at 10 ps) found the shortest width that re-arms to be 0.6 ns at tt, 0.9 ns at slow_cold, 0.8 ns at slow_hot, 0.5 ns at fast_cold and 0.6 ns at fast_hot, alike at both Ve. At slow_cold and slow_hot the same limits came out with a 2 ps pace, and with RSTN falling at 600 ns. A shorter pulse leaves A at VDD and OUT high until the dead time ends. 1 ns would have held only 0.1 ns of margin at slow_cold, so the datasheet states 1.5 ns. On the SG13G2 schematic 0.5 ns re-armed at every corner and Ve 0.9 V (scratch run, not refined further). The same scratch runs put the reset pulse at 0.81 to 1.70 ns over the five corners. The run with RSTN adds about 7 s to a bench run of 160 to 215 s.
+On the extracted sky130 netlist of commit e86af25 (keeper M11 at 0.42/0.5) a 1 ns pulse re-armed the pixel at tt and slow_cold at both Ve, with OUT falling 0.38 and 2.29 ns after RSTN rises, and reset_ns was 1.11 ns at tt and 1.70 ns at slow_cold. On the same netlist a scratch sweep of the width in 0.1 ns steps (trigger at 10 ns, I_HOLD_MIN, RSTN falling at 30 ns, paced at 10 ps) found the shortest width that re-arms to be 0.6 ns at tt, 0.9 ns at slow_cold, 0.8 ns at slow_hot, 0.5 ns at fast_cold and 0.6 ns at fast_hot, alike at both Ve. At slow_cold and slow_hot the same limits came out with a 2 ps pace, and with RSTN falling at 600 ns. A shorter pulse leaves A at VDD and OUT high until the dead time ends. 1 ns would have held only 0.1 ns of margin at slow_cold, so the datasheet states 1.5 ns. On the SG13G2 schematic 0.5 ns re-armed at every corner and Ve 0.9 V before its Inv3 took its present sizes (scratch run, not refined further). The same scratch runs put the reset pulse at 0.81 to 1.70 ns over the five corners. The run with RSTN adds about 7 s to a bench run of 160 to 215 s.
 
 Before the keeper M11 the same bench found two stuck states on sky130: at slow_cold and Ve = 1.0, triggers 100 to 220 ps after RESET rose left A near 0.45 V, and at fast_hot the pixel fired on its own about 250 ns after every recharge. Neither appears with the keeper.
 
