@@ -152,7 +152,7 @@ The worst figure of each row from `signoff run signoff/aqr_sky130.toml` on 2026-
 | dead_time_300 * | 297 to 303 ns | 299.84 ns | 299.70 ns, second event | 0.90 of 1 % left |
 | dead_time_spread_low * | at least -3 ns | -2.15 ns | -1.32 ns, second event | 56.1 % |
 | quench_time_rs | at most 300 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; 301 to 361 ps at 2 kohm elsewhere but fast_hot | |
-| recharge_time_rs | at most 600 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; otherwise 328.3 ps | |
+| recharge_time_rs | at most 600 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; otherwise 328.8 ps | |
 | quench_agreement_rs | at most 50 % | 70.8 %, missed | 71.3 %, slow_hot, 2 kohm, Ve 0.9, missed | |
 | quench_time_detect | at most 1000 ps | missed | missed: no event at slow_cold, 2 kohm, Ve 0.9; 1277.9 ps at slow_hot, 2 kohm, Ve 0.9 | |
 | quench_time_detect_raw | at most 1 ps | 0.0047 ps | 0.005 ps | met |
