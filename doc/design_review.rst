@@ -463,9 +463,12 @@ were checked by reading the code. No limit changed.
      - The budget is taken on two cores. .ci/run is timed once under
        taskset -c 0,1, or the CPU time of the whole make check is divided
        by two, and the result stays under 50 minutes.
-     - The CI time of each change that adds simulation. make signoff
-       prints the time of each kit's run and .ci/run the time of make, but
-       no time on two cores is recorded in the repository yet.
+     - Held. .ci/run on a fresh clone of d3a01b3, with an empty HOME and
+       under taskset -c 0,1, took 34 min 9 s (signoff aqr_sky130 1151 s,
+       aqr_sg13g2 769 s). The same run on 4780ce5 took 54 min 45 s (sky130
+       2404 s); the cut is ngspice's KLU solver in the sky130
+       configuration. make signoff prints the time of each kit's run and
+       .ci/run the time of make.
 
 Probes of the schematic at the same time, run on copies with cases that the
 benches do not hold (other seeds, other SPADs, other corners, finer steps),
