@@ -723,6 +723,39 @@ fixed pixel are from the runs named in the last column.
        ``aqr_sky130:spec:recharge_time_rs``,
        ``aqr_sky130:spec:quench_agreement_rs*`` and
        ``aqr_sky130:spec:quench_time_detect``.
+
+       Wiring alone does not reach 2 kohm. Scratch runs of
+       benches/quench.sp at 2 kohm on copies of the extracted netlist of
+       d3a01b3 (2026-12-24), with every capacitor on SENSE and A scaled
+       and their wire resistance cut (to 0.3 of the extracted value with
+       the capacitors halved, to 0.01 with them removed), gave:
+
+       =========================== ============ ============ ==========
+       Wiring of SENSE and A        tt, Ve 0.9   slow_cold,   slow_hot,
+                                    quench       Ve 0.9       Ve 0.9
+                                                              agreement
+       =========================== ============ ============ ==========
+       as extracted                 357.1 ps     no event     71.3 %
+       halved                       315.1 ps     no event     57.6 %
+       none (capacitors removed)    269.1 ps     agreement    42.0 %
+                                                 72.1 %
+       =========================== ============ ============ ==========
+
+       With no wiring at all on SENSE and A the pixel fires at slow_cold
+       and Ve 0.9 V, but A takes 944 ps to reach 90 % of VDD against a
+       current quench of 263 ps, so the loop needs a change there as well
+       as the floorplan.
+
+       Two floorplans with the sense loop as one cluster of two rows (the
+       PMOS row mirrored, each net at one track place across a row) were
+       drawn on the branch i28, clean in DRC and LVS on sky130, and
+       extracted with signoff: b1a195d, 641.2 um2 drawn, SENSE 23.9 fF,
+       A 11.9 fF, quench_agreement 49.0 % at slow_cold, Ve 0.9 V and
+       1 kohm; a7f1589, with Inv2 in the cluster, 642.4 um2, SENSE
+       25.4 fF, A 12.5 fF. In the first, a copy with SENSE cut at the
+       cluster's edge put 14.5 fF in the cluster and 9.6 fF in the
+       channels, and 4.3 fF of the cluster's share on the track of Inv1's
+       drains, between the VSS drops of its eight fingers.
    * - L22
      - The SG13G2 schematic kept the topology from before the sky130
        layout. With the sky130 wiring loads it repeated E2 and E3: RESET

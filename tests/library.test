@@ -293,6 +293,99 @@ foreach kit {sky130 sg13g2} {
     } -result 1
 }
 
+# MIRRORED DEVICES AND TRACK PLANS
+proc track_width {} { vanq::most [vanq::rule m2.width] [vanq::rule via1.size] }
+
+foreach kit {sky130 sg13g2} {
+    test device-flip-mirrored-$kit {a flipped device is the plain one mirrored about its origin's line} -setup {vanq::kit $kit} -body {
+        set plain [vanq::device device -type p -w 1.0 -l 0.5 -fingers 2 -origin {0 0}]
+        vanq::clear
+        set flipped [vanq::device device -type p -w 1.0 -l 0.5 -fingers 2 -origin {0 3} -flip 1]
+        set mirrored [lmap shape [lsort $vanq::shapes] { lindex $shape 0 }]
+        set expected {}
+        foreach key {diffusion bbox} {
+            lassign [dict get $plain $key] x0 y0 x1 y1
+            lappend expected [expr {[dict get $flipped $key] eq [vanq::mirrored [list $x0 [expr {$y0 + 3}] $x1 [expr {$y1 + 3}]] 3]}]
+        }
+        dict for {net box} [dict get $plain terminals] {
+            lassign $box x0 y0 x1 y1
+            lappend expected [expr {[dict get $flipped terminals $net] eq [vanq::mirrored [list $x0 [expr {$y0 + 3}] $x1 [expr {$y1 + 3}]] 3]}]
+        }
+        lassign [dict get $flipped terminals G] - gate_bottom - -
+        lassign [dict get $flipped diffusion] - diffusion_bottom - diffusion_top
+        list $expected [expr {$gate_bottom < $diffusion_bottom}] [expr {$diffusion_top == 3}]
+    } -result {{1 1 1 1 1} 1 1}
+
+    test device-flip-shapes-$kit {every shape of a flipped device is the plain one's, mirrored} -setup {vanq::kit $kit} -body {
+        vanq::device device -type n -w 0.5 -l 0.2 -origin {0 1}
+        set plain [lmap shape $vanq::shapes { lassign $shape key x0 y0 x1 y1; list $key {*}[vanq::mirrored [list $x0 $y0 $x1 $y1] 1] }]
+        vanq::clear
+        vanq::device device -type n -w 0.5 -l 0.2 -origin {0 1} -flip 1
+        expr {[lsort $plain] eq [lsort $vanq::shapes]}
+    } -result 1
+
+    test device-height-$kit {-height puts the gate tracks of a narrow and a wide device at one height} -setup {vanq::kit $kit} -body {
+        set narrow [vanq::device narrow -type n -w 0.5 -l 0.2 -height 2.0]
+        set wide [vanq::device wide -type n -w 2.0 -l 0.2 -origin {5 0}]
+        set plain [vanq::device plain -type n -w 0.5 -l 0.2 -origin {10 0}]
+        list [expr {[lindex [dict get $narrow terminals G] 1] == [lindex [dict get $wide terminals G] 1]}]             [expr {[lindex [dict get $plain terminals G] 1] < [lindex [dict get $narrow terminals G] 1]}]
+    } -result {1 1}
+
+    test device-height-below-width-$kit {a -height under the width changes nothing} -setup {vanq::kit $kit} -body {
+        set low [vanq::device low -type n -w 2.0 -l 0.2 -height 0.5]
+        set plain [vanq::device plain -type n -w 2.0 -l 0.2]
+        expr {[dict get $low terminals] eq [dict get $plain terminals]}
+    } -result 1
+
+    test device-places-$kit {-region_tracks puts D nearest the row and S one place further} -setup {vanq::kit $kit} -body {
+        set planned [vanq::device planned -type n -w 1.0 -l 0.2 -region_tracks {S 1 D 0}]
+        set plain [vanq::device plain -type n -w 1.0 -l 0.2]
+        list [expr {[dict get $planned terminals D] eq [dict get $plain terminals S]}] \
+            [expr {[dict get $planned terminals S] eq [dict get $plain terminals D]}]
+    } -result {1 1}
+
+    test device-places-gap-$kit {a gate track at place 2 lies two track pitches above place 0} -setup {vanq::kit $kit} -body {
+        set far [vanq::device far -type n -w 1.0 -l 0.2 -gate_tracks {G 2}]
+        set near [vanq::device near -type n -w 1.0 -l 0.2]
+        set pitch [expr {[track_width] + [vanq::rule m2.space]}]
+        expr {abs([lindex [dict get $far terminals G] 1] - [lindex [dict get $near terminals G] 1] - 2 * $pitch) < 1e-6}
+    } -result 1
+}
+
+
+test device-places-missing {a plan without a place for D} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -region_tracks {S 0}
+} -returnCodes error -result {vanq: the net D has no place in -region_tracks {S 0}}
+
+test device-places-shared {two nets of one device at one place} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -region_tracks {S 0 D 0}
+} -returnCodes error -result {vanq: -region_tracks puts two nets of one row at place 0}
+
+test device-places-garbled {a place that is not a whole number} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -gate_tracks {G x}
+} -returnCodes error -result {vanq: -gate_tracks gives G the place 'x', not a whole number of 0 or more}
+
+test device-places-negative {a place of -1} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -gate_tracks {G -1}
+} -returnCodes error -result {vanq: -gate_tracks gives G the place '-1', not a whole number of 0 or more}
+
+test device-flip-garbled {-flip 2} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -flip 2
+} -returnCodes error -result {vanq: device -flip must be 0 or 1, not '2'}
+
+test flipped-error {an error inside flipped reaches the caller and leaves nothing drawn} -setup {vanq::kit sky130} -body {
+    vanq::wire m1 {0 0 1 0}
+    set before $vanq::shapes
+    list [catch { vanq::flipped 1 { vanq::device device -type n -w 0.1 -l 0.5 } }] [expr {$vanq::shapes eq $before}]
+} -result {1 1}
+
+test measure-flipped-leaves-nothing {measuring a flipped device draws nothing, and its region tracks lie above the origin} -setup {vanq::kit sky130} -body {
+    vanq::wire m1 {0 0 1 0}
+    set before $vanq::shapes
+    set box [vanq::measure { vanq::device device -type p -w 1.0 -l 0.2 -flip 1 -origin {0 2} }]
+    list [expr {$vanq::shapes eq $before}] [expr {[lindex $box 3] > 2.0}]
+} -result {1 1}
+
 # LANES AND MEASURING
 test lane-side-unknown {a lane above a box} -setup {vanq::kit sky130} -body {
     vanq::lane {0 0 1 1} above 0

@@ -52,7 +52,7 @@ signoff is the project's sign-off. Its last line gives the verdict, and only SIG
 |---|---|---|---|
 | `vanq::kit NAME` | selects a kit table from kits/ | sky130 or sg13g2 | the kit |
 | `vanq::rule NAME` | nothing | a rule of the kit table, such as poly.space | its value in um |
-| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin, -threshold standard or low | bbox, keepout (a box other gates and diffusion stay out of), model, terminals G, D, S and the x of each contact column by net (columns) |
+| `vanq::device NAME` | one MOS device as a row of fingers with contacts and a gate strap | -type n or p, -w, -l, -fingers, -dummies, -origin, -threshold standard or low; -flip 1 mirrors it about its origin's line (region tracks above, gate tracks below); -height h places the gate tracks as for a device h wide, so devices side by side share them; -region_tracks and -gate_tracks give each terminal (S, D, G) its track's place counted outwards from the row | bbox, keepout (a box other gates and diffusion stay out of), model, terminals G, D, S and the x of each contact column by net (columns) |
 | `vanq::pair NAME` | a matched pair with a common source, mirrored about a dummy at its centre, with dummies at both ends | -type, -w, -l, -fingers per device (even), -dummies at each end, -origin, -threshold | bbox, keepout, model, terminals GA, GB, DA, DB, S, and the gate nets and centres in drawn order |
 | `vanq::ring NAME` | a closed tap ring, contacted and strapped in metal 1; an n ring sits in an n-well that covers all it encloses | -type n or p, -enclose {x0 y0 x1 y1} or -around RESULT | bbox, inner box, well for an n ring, terminals bottom, top, left, right |
 | `vanq::starved NAME` | a current-starved inverter: a PMOS row of starving and inverter devices in series over an NMOS row, IN and OUT joined beside the rows, the PMOS row in an n-well | -starve p, n or both, -starve_p, -up, -down, -starve_n each {w l ?fingers?}, -origin | bbox, well, terminals IN, OUT, VP, VN, VDD, VSS, and both rows |
