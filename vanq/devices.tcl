@@ -31,9 +31,12 @@ proc vanq::with_dummies {gates regions dummies} {
 
 # PUBLIC
 
+# With -flip 1 the device is mirrored about its origin's horizontal line: region tracks above, gate tracks below.
 proc vanq::device {name args} {
-    set opt [options {type required w required l required fingers 1 dummies 0 origin {0 0} threshold standard} $args]
+    set opt [options {type required w required l required fingers 1 dummies 0 origin {0 0} threshold standard flip 0 height 0 region_tracks {} gate_tracks {}} $args]
     device_checks $opt
+    set flip [dict get $opt flip]
+    if {$flip ni {0 1}} { error "vanq: device -flip must be 0 or 1, not '$flip'" }
     set gates {}
     set regions {S}
     for {set index 0} {$index < [dict get $opt fingers]} {incr index} {
@@ -41,7 +44,14 @@ proc vanq::device {name args} {
         lappend regions [expr {$index % 2 ? "S" : "D"}]
     }
     lassign [with_dummies $gates $regions [dict get $opt dummies]] gates regions
-    row $name $opt $gates $regions
+    if {!$flip} { return [row $name $opt $gates $regions] }
+    set axis [lindex [dict get $opt origin] 1]
+    set result [flipped $axis { row $name $opt $gates $regions }]
+    foreach key {bbox keepout diffusion} {
+        dict set result $key [mirrored [dict get $result $key] $axis]
+    }
+    dict set result terminals [dict map {net box} [dict get $result terminals] { mirrored $box $axis }]
+    return $result
 }
 
 # Mirrored about a dummy at the centre, so both devices share one gate centroid, and each has one finger at an

@@ -49,6 +49,30 @@ proc vanq::measure {script} {
     bounds $drawn
 }
 
+# What a script draws, mirrored about the horizontal line at y. The script's result is given back as it was.
+proc vanq::flipped {y script} {
+    variable shapes
+    variable measuring
+    set mark [llength $shapes]
+    set kept $measuring
+    set measuring 1
+    set failed [catch {uplevel 1 $script} result options]
+    set measuring $kept
+    set drawn [lrange $shapes $mark end]
+    set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+    if {$failed} { return -options $options $result }
+    foreach shape $drawn {
+        rect [lindex $shape 0] {*}[mirrored [lrange $shape 1 end] $y]
+    }
+    return $result
+}
+
+# A box mirrored about the horizontal line at y.
+proc vanq::mirrored {box y} {
+    lassign $box x0 y0 x1 y1
+    lmap value [list $x0 [expr {2 * $y - $y1}] $x1 [expr {2 * $y - $y0}]] { format %.4f $value }
+}
+
 proc vanq::rect {key x0 y0 x1 y1} {
     variable shapes
     set box [lmap value [list $x0 $y0 $x1 $y1] { format %.4f [on_grid $value] }]

@@ -34,7 +34,12 @@ proc vanq::row {name opt gates regions} {
     set pitch [expr {$first + [row_gap $first $first 0 0 1]}]
 
     # DIFFUSION AND GATES
+    # -height places the gate tracks as for a device of that width, so rows of different widths share them, while
+    # each pad stays by its own diffusion.
     set levels [row_levels [most {*}$widths]]
+    if {[dict exists $opt height] && [dict get $opt height] > [most {*}$widths]} {
+        dict set levels gate_track [dict get [row_levels [dict get $opt height]] gate_track]
+    }
     set channel [channel row $type [expr {[dict exists $opt threshold] ? [dict get $opt threshold] : "standard"}]]
     set diffusion [row_diffusion $type $ox $oy $end $lefts $rights $widths]
     set centres [list [on_grid [expr {$ox + $outer - $gate_space - $cut / 2.0}]]]
@@ -52,7 +57,11 @@ proc vanq::row {name opt gates regions} {
 
     # CONTACTS
     set nets [list $gates [lmap net $regions { expr {$net in $open ? "" : $net} }]]
-    set terminals [row_tracks $oy $levels $centres {*}$nets]
+    set plan [dict create]
+    foreach key {region_tracks gate_tracks} {
+        dict set plan $key [expr {[dict exists $opt $key] ? [dict get $opt $key] : {}}]
+    }
+    set terminals [row_tracks $oy $levels $centres {*}$nets $plan]
     set region_widths [list [lindex $widths 0] {*}$widths]
     row_columns $type $oy $centres [lindex $nets 1] $region_widths $terminals
     row_pads $oy $levels $gate_centres $gates $lengths $terminals
@@ -103,8 +112,10 @@ proc vanq::row_levels {w} {
         track $track track_pitch [expr {$track + [rule m2.space]}]
 }
 
-# One metal 2 track for each region net below the row and for each gate net above it, across all columns.
-proc vanq::row_tracks {oy levels centres gates regions} {
+# One metal 2 track for each region net below the row and for each gate net above it, across all columns. A
+# net's place counts outwards from the row, in the order the nets first appear, or at the index that the plan's
+# region_tracks or gate_tracks gives it, so that rows side by side put a net at one height.
+proc vanq::row_tracks {oy levels centres gates regions {plan {}}} {
     dict with levels {}
     set column [row_column]
     set gate_nets {}
@@ -120,14 +131,28 @@ proc vanq::row_tracks {oy levels centres gates regions} {
     }
     set terminals {}
     foreach net $region_nets {
-        set top [expr {$oy + $region_track - [lsearch $region_nets $net] * $track_pitch}]
+        set top [expr {$oy + $region_track - [track_index $plan region_tracks $region_nets $net] * $track_pitch}]
         dict set terminals $net [rect m2 $left [expr {$top - $track}] $right $top]
     }
     foreach net $gate_nets {
-        set bottom [expr {$oy + $gate_track + [lsearch $gate_nets $net] * $track_pitch}]
+        set bottom [expr {$oy + $gate_track + [track_index $plan gate_tracks $gate_nets $net] * $track_pitch}]
         dict set terminals $net [rect m2 $left $bottom $right [expr {$bottom + $track}]]
     }
     return $terminals
+}
+
+proc vanq::track_index {plan key nets net} {
+    if {![dict exists $plan $key]} { return [lsearch $nets $net] }
+    set given [dict get $plan $key]
+    if {![dict size $given]} { return [lsearch $nets $net] }
+    if {![dict exists $given $net]} { error "vanq: the net $net has no place in -$key [list $given]" }
+    set index [dict get $given $net]
+    if {![string is integer -strict $index] || $index < 0} {
+        error "vanq: -$key gives $net the place '$index', not a whole number of 0 or more"
+    }
+    set others [lsearch -all -inline -exact [lmap other $nets { expr {[dict exists $given $other] ? [dict get $given $other] : ""} }] $index]
+    if {[llength $others] > 1} { error "vanq: -$key puts two nets of one row at place $index" }
+    return $index
 }
 
 # A contact column in each region with a net, and a via down to its track.

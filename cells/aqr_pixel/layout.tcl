@@ -1,4 +1,5 @@
-# The AQR pixel at the sizes of its size table, in two bands of devices with three routing channels.
+# The AQR pixel at the sizes of its size table: the sense loop as one cluster at the VA pin, and the rest in two
+# bands of devices with three routing channels.
 source [file join $vanq::home sizing tables.tcl]
 set sizes [sizing::sizes [vanq::kit]]
 
@@ -9,7 +10,7 @@ set nets {
     m4 {D VA G RESET S VSS}
     m11 {D VA G SENSE S VSS}
     m1 {D VA G VA S X}
-    m2 {D X G SENSE S VSS}
+    m2 {D VSS G SENSE S X}
     inv2_n {D OUT G SENSE S VSS}
     inv3_n {D DLYB G DLY S VSS}
     nand1_na {D W G DLYB S VSS}
@@ -30,8 +31,21 @@ set nets {
 
 # Left to right. A list of nets is a gap holding one link lane for each, from the channel below the band to
 # the one above it.
-set n_band {m2 m1 {VA} m11 {SENSE} m4 nand1_nb {RESET} nand1_na inv3_n {DLYB} inv2_n {OUT}}
-set p_band {inv1_p {VA VDD} m3 nand1_pb {SENSE RSTN} m14 inv2_p m9 m12 m13 nand1_pa {DLYB} m10 m15 {DLY} inv3_p}
+set n_band {nand1_nb nand1_na {DLYB} inv3_n inv2_n {OUT RESET}}
+set p_band {m10 {SENSE} nand1_pa {DLY} inv2_p m9 {DLYB} m15 {VDD} nand1_pb {RSTN} inv3_p}
+
+# The sense loop, left to right. Each row puts a net at one place on every device, counted outwards from the row:
+# region tracks (below the NMOS, above the mirrored PMOS) and gate tracks between the rows.
+set cluster_n {m4 m11 m1 m2 inv1_n}
+set cluster_p {m3 inv1_p m13 m12 m14}
+set region_places {
+    n {VSS 0 X 0 VA 1 SENSE 1}
+    p {VDD 0 U 1 SENSE 2 VA 3}
+}
+set gate_places {
+    n {RESET 0 SENSE 1 VA 2}
+    p {VA 0 SENSE 1 DLYB 2 RSTN 3}
+}
 
 # MEASURES
 set via [vanq::rule via1.size]
@@ -53,9 +67,9 @@ proc size {name} {
         [expr {[dict get $size type] eq "nmos_lvt" ? "low" : "standard"}]
 }
 
-proc draw {name origin} {
+proc draw {name origin args} {
     lassign [size $name] type w l fingers threshold
-    set options [list -type $type -w $w -l $l -fingers $fingers -origin $origin]
+    set options [list -type $type -w $w -l $l -fingers $fingers -origin $origin {*}$args]
     if {$threshold eq "low"} { lappend options -threshold low }
     vanq::device $name {*}$options
 }
@@ -269,10 +283,138 @@ proc to_lane {box x} {
     return $y
 }
 
+# SENSE LOOP
+# Both rows at the height of their tallest device, so each net's tracks line up and join into one wire. A and SENSE
+# join their levels on a lane at each end of the cluster: A at the left, where the VA pin is, and SENSE at the right.
+# RESET, DLYB and RSTN leave on lanes right of SENSE for the middle channel, and so does SENSE.
+proc places {row side name} {
+    global nets region_places gate_places
+    set map [dict get $nets $name]
+    set given [dict get [expr {$side eq "region" ? $region_places : $gate_places}] $row]
+    set result {}
+    foreach terminal [expr {$side eq "region" ? {S D} : {G}}] {
+        set net [dict get $map $terminal]
+        if {$net ni {VSS VDD}} { dict set result $terminal [dict get $given $net] }
+    }
+    # A supply takes the nearest place that the device's other net leaves free, since it leaves by its own drop.
+    foreach terminal [expr {$side eq "region" ? {S D} : {G}}] {
+        if {[dict get $map $terminal] ni {VSS VDD}} { continue }
+        set place 0
+        while {$place in [dict values $result]} { incr place }
+        dict set result $terminal $place
+    }
+    return $result
+}
+
+proc cluster_row {row names x y flip} {
+    global spacing
+    set height [vanq::most {*}[lmap name $names { lindex [size $name] 1 }]]
+    set placed {}
+    set last ""
+    foreach name $names {
+        set options [list -flip $flip -height $height -region_tracks [places $row region $name] -gate_tracks [places $row gate $name]]
+        set probe [vanq::measure { set shape [draw $name {0 0} {*}$options] }]
+        set keep [dict get $shape keepout]
+        if {$last ne ""} {
+            set x [vanq::most [expr {[lindex $last 2] + $spacing}] [expr {[lindex $last 2] + [lindex $probe 0] - [lindex $keep 0]}]]
+        }
+        set result [draw $name [list [vanq::on_grid [expr {$x - [lindex $probe 0]}]] $y] {*}$options]
+        set last [dict get $result keepout]
+        lappend placed $result
+    }
+    return $placed
+}
+
+# Tracks of one net on one side of a row, each device's in a list.
+proc tracks_of {placed net} {
+    global nets
+    set boxes {}
+    foreach device $placed {
+        dict for {terminal box} [dict get $device terminals] {
+            if {[dict get $nets [dict get $device name] $terminal] eq $net} { lappend boxes $box }
+        }
+    }
+    return $boxes
+}
+
+# Joins the tracks of a net at one height into one wire reaching x, if given, with a via there. Returns the wire.
+proc join_tracks {boxes {x ""}} {
+    set levels [dict create]
+    foreach box $boxes { dict lappend levels [lindex $box 1] $box }
+    set wires {}
+    dict for {level group} $levels {
+        set wire [vanq::bounds $group]
+        if {$x ne ""} {
+            lassign $wire x0 y0 x1 y1
+            set wire [list [expr {min($x0, $x)}] $y0 [expr {max($x1, $x)}] $y1]
+        }
+        vanq::rect m2 {*}$wire
+        if {$x ne ""} { vanq::via $x [lindex [vanq::centre $wire] 1] }
+        lappend wires $wire
+    }
+    return $wires
+}
+
+set n_cluster [cluster_row n $cluster_n 0 0 0]
+set n_box [vanq::bounds [lmap device $n_cluster { dict get $device bbox }]]
+set probe [vanq::measure { cluster_row p $cluster_p 0 0 1 }]
+set p_y [vanq::up [expr {[lindex $n_box 3] + $spacing - [lindex $probe 1]}]]
+set p_cluster [cluster_row p $cluster_p 0 $p_y 1]
+set cluster_box [vanq::bounds [concat [lmap device $n_cluster { dict get $device bbox }] [lmap device $p_cluster { dict get $device bbox }]]]
+set lane_va [vanq::lane $cluster_box left 0]
+set exits {SENSE RESET DLYB RSTN}
+set exit_wires {}
+foreach net $exits index {0 1 2 3} { dict set exit_lane $net [vanq::lane $cluster_box right $index] }
+
+set va_levels {}
+set sense_levels {}
+set va_pin ""
+foreach placed [list $n_cluster $p_cluster] {
+    foreach wire [join_tracks [tracks_of $placed VA] $lane_va] {
+        lappend va_levels [lindex [vanq::centre $wire] 1]
+        if {$va_pin eq "" || [lindex $wire 1] < [lindex $va_pin 1]} { set va_pin $wire }
+    }
+    foreach wire [join_tracks [tracks_of $placed SENSE] [dict get $exit_lane SENSE]] { lappend sense_levels [lindex [vanq::centre $wire] 1] }
+    foreach net {X U} { join_tracks [tracks_of $placed $net] }
+}
+set exit_start [dict create SENSE [lindex [lsort -real $sense_levels] end]]
+foreach net {RESET DLYB RSTN} {
+    set placed [expr {$net eq "RESET" ? $n_cluster : $p_cluster}]
+    set wire [lindex [join_tracks [tracks_of $placed $net] [dict get $exit_lane $net]] 0]
+    dict set exit_start $net [lindex [vanq::centre $wire] 1]
+    lappend exit_wires $wire
+}
+# The middle channel's buses reach left to the exit lanes, so they stay above the cluster's wires that reach right.
+set c1_floor [expr {[lindex [vanq::bounds $exit_wires] 3] + [vanq::rule m2.space]}]
+set va_levels [lsort -real $va_levels]
+vanq::wire m1 [list $lane_va [lindex $va_levels 0] $lane_va [lindex $va_levels end]] -width $riser
+measured VA m1 [expr {[lindex $va_levels end] - [lindex $va_levels 0]}]
+set sense_levels [lsort -real $sense_levels]
+set lane_sense [dict get $exit_lane SENSE]
+vanq::wire m1 [list $lane_sense [lindex $sense_levels 0] $lane_sense [lindex $sense_levels end]] -width $riser
+measured SENSE m1 [expr {[lindex $sense_levels end] - [lindex $sense_levels 0]}]
+
+# NMOS sources drop to the ring, PMOS sources rise to the rail.
+set to_rail {}
+foreach device $n_cluster {
+    dict for {terminal xs} [dict get $device columns] {
+        if {[dict get $nets [dict get $device name] $terminal] ne "VSS"} { continue }
+        lassign [vanq::centre [dict get $device terminals $terminal]] - y
+        foreach x $xs { lappend to_ring [list $x $y] }
+    }
+}
+foreach device $p_cluster {
+    dict for {terminal xs} [dict get $device columns] {
+        if {[dict get $nets [dict get $device name] $terminal] ne "VDD"} { continue }
+        lassign [vanq::centre [dict get $device terminals $terminal]] - y
+        foreach x $xs { lappend to_rail [list $x $y] }
+    }
+}
+
+foreach net $exits { pin C1 $net [dict get $exit_lane $net] below [dict get $exit_start $net] }
+
 # NMOS BAND
-set island [draw inv1_n {0 0}]
-device_pins $island C0 C2
-set left [vanq::most [lindex [dict get $island keepout] 2] [expr {[lindex [dict get $island bbox] 2] + $spacing}]]
+set left [expr {[dict get $exit_lane RSTN] + $first}]
 lassign [band $n_band $left 0 C0 C1] n_placed n_free
 set n_top [lindex [vanq::bounds [lmap device $n_placed { dict get $device bbox }]] 3]
 
@@ -302,13 +444,13 @@ lappend c1_names DLY SENSE
 set c1_names [lsort -unique $c1_names]
 
 # MIDDLE CHANNEL HEIGHT
-lassign [stack $c1_names $n_top] - c1_top
+lassign [stack $c1_names [vanq::most $n_top $c1_floor]] - c1_top
 
 # PMOS BAND
 set p_y [vanq::on_grid [expr {$c1_top - [lindex $p_box 1]}]]
 lassign [band $p_band $left $p_y C1 C2] p_placed -
 set p_top [lindex [vanq::bounds [lmap device $p_placed { dict get $device bbox }]] 3]
-set p_diffusion [vanq::bounds [lmap device $p_placed { dict get $device diffusion }]]
+set p_diffusion [vanq::bounds [lmap device [concat $p_placed $p_cluster] { dict get $device diffusion }]]
 
 # M8 OVER THE STARVED INVERTER
 lassign [size m8] - w l fingers
@@ -322,7 +464,7 @@ pin C2 VHOLD $lane_vhold below $vhold_start
 
 # MIDDLE CHANNEL
 lassign [order C1] c1_stacked c1_list
-lassign [stack $c1_stacked $n_top] c1_heights c1_check
+lassign [stack $c1_stacked [vanq::most $n_top $c1_floor]] c1_heights c1_check
 if {$c1_check != $c1_top} { error "aqr_pixel: the middle channel moved from $c1_top to $c1_check" }
 set c1_buses [route $c1_heights $c1_list]
 
@@ -330,12 +472,12 @@ set c1_buses [route $c1_heights $c1_list]
 lassign [order C0] c0_stacked c0_list
 set c0_nets [lreverse $c0_stacked]
 lassign [stack $c0_nets 0] c0_offsets -
-set n_bottom [lindex [vanq::bounds [concat [lmap device $n_placed { dict get $device bbox }] [list [dict get $island bbox]]]] 1]
+set n_bottom [lindex [vanq::bounds [lmap device $n_placed { dict get $device bbox }]] 1]
 set c0_heights [dict map {net y} $c0_offsets { vanq::on_grid [expr {$n_bottom - $y}] }]
-set c0_buses [route $c0_heights $c0_list [dict create VA [lindex [dict get $island bbox] 0]]]
+set c0_buses [route $c0_heights $c0_list]
 
 # TOP CHANNEL
-set c2_bottom [vanq::most $p_top [lindex [dict get $m8 bbox] 3] [lindex [dict get $island bbox] 3]]
+set c2_bottom [vanq::most $p_top [lindex [dict get $m8 bbox] 3]]
 lassign [order C2] c2_stacked c2_list
 lassign [stack $c2_stacked $c2_bottom] c2_heights -
 set c2_buses [route $c2_heights $c2_list]
@@ -366,6 +508,10 @@ foreach link $links {
         vanq::wire m1 [list $x [dict get $c1_heights VDD] $x $rail_y] -width $riser
     }
 }
+foreach rise $to_rail {
+    lassign $rise x y
+    vanq::wire m1 [list $x $y $x $rail_y] -width $riser
+}
 
 # RING
 set ring [vanq::ring ring -type p -around [dict create name aqr_pixel bbox [vanq::bounds [vanq::since 0]] well $well]]
@@ -377,7 +523,7 @@ foreach drop $to_ring {
 }
 
 # LABELS
-vanq::label VA m2 [dict get $c0_buses VA]
+vanq::label VA m2 $va_pin
 vanq::label VHOLD m2 [dict get $c2_buses VHOLD]
 vanq::label RSTN m2 [dict get $c2_buses RSTN]
 vanq::label OUT m2 [dict get $c1_buses OUT]
@@ -393,9 +539,10 @@ proc area {box} {
     lassign $box x0 y0 x1 y1
     expr {($x1 - $x0) * ($y1 - $y0)}
 }
-set devices [dict create starved [dict get $starved bbox] m8 [dict get $m8 bbox] inv1_n [dict get $island bbox]]
-foreach device [concat $n_placed $p_placed] { dict set devices [dict get $device name] [dict get $device bbox] }
+set devices [dict create starved [dict get $starved bbox] m8 [dict get $m8 bbox]]
+foreach device [concat $n_cluster $p_cluster $n_placed $p_placed] { dict set devices [dict get $device name] [dict get $device bbox] }
 set cell [dict get $ring bbox]
+puts [format "area sense_loop_cluster %.1f um2, with its lanes" [area [list $lane_va [lindex $cluster_box 1] [dict get $exit_lane RSTN] [lindex $cluster_box 3]]]]
 puts [format "area cell %.1f um2, %.3f x %.3f um" [area $cell] [expr {[lindex $cell 2] - [lindex $cell 0]}] [expr {[lindex $cell 3] - [lindex $cell 1]}]]
 puts [format "area ring %.1f um2" [expr {[area $cell] - [area [dict get $ring inner]]}]]
 foreach {group names} {

@@ -1,8 +1,8 @@
 # SENSE AND QUENCH
 device m1 nmos 1.0 0.3
 device m2 nmos 1.0 0.15
-device m3 pmos 3.0 0.15
-device m4 nmos 6.0 0.15 2
+device m3 pmos 3.0 0.15 2
+device m4 nmos 6.0 0.15 4
 device m11 nmos 0.42 0.7  ;# keeper of A at rest
 
 # STARVED INVERTER
@@ -25,7 +25,7 @@ device m14 pmos 2.0 0.15
 
 # GATES
 device inv1_p pmos 0.42 0.5
-device inv1_n nmos_lvt 14.0 0.15 2
+device inv1_n nmos_lvt 14.0 0.15 8
 device inv2_p pmos 3.5 0.16
 device inv2_n nmos 0.5 0.15
 device inv3_p pmos 1.0 0.15

@@ -4,8 +4,8 @@
 * SENSE AND QUENCH
 XM1 VA VA X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
 XM2 X SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.265 as=0.265 pd=2.53 ps=2.53
-XM3 VA SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.795 as=0.795 pd=6.53 ps=6.53
-XM4 VA RESET VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=0.84 as=1.59 pd=6.56 ps=13.06
+XM3 VA SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=2 ad=0.42 as=0.795 pd=3.56 ps=7.06
+XM4 VA RESET VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=4 ad=0.84 as=1.215 pd=7.12 ps=10.62
 * The keeper holds A at VSS between events against the leakage of M3, which the diode M1 cannot sink.
 XM11 VA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 
@@ -33,7 +33,7 @@ XM13 U VA VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.53 as=0.53 pd=4
 
 * INV1, SENSE = NOT A
 XINV1_P SENSE VA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
-XINV1_N SENSE VA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.0 l=0.15 nf=2 ad=1.96 as=3.71 pd=14.56 ps=29.06
+XINV1_N SENSE VA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.0 l=0.15 nf=8 ad=1.96 as=2.3975 pd=16.24 ps=20.24
 
 * INV2, OUT = NOT SENSE
 XINV2_P OUT SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.16 nf=1 ad=0.9275 as=0.9275 pd=7.53 ps=7.53
