@@ -337,16 +337,29 @@ proc tracks_of {placed net} {
     return $boxes
 }
 
-# Joins the tracks of a net at one height into one wire reaching x, if given, with a via there. Returns the wire.
-proc join_tracks {boxes {x ""}} {
+# Joins the tracks of a net at one height in a row into one wire reaching x, if given, with a via there. Returns
+# the wires, and stops where a wire would meet another net's track.
+proc join_tracks {placed net {x ""}} {
+    global nets
     set levels [dict create]
-    foreach box $boxes { dict lappend levels [lindex $box 1] $box }
+    foreach box [tracks_of $placed $net] { dict lappend levels [lindex $box 1] $box }
+    set space [vanq::rule m2.space]
     set wires {}
     dict for {level group} $levels {
         set wire [vanq::bounds $group]
         if {$x ne ""} {
             lassign $wire x0 y0 x1 y1
             set wire [list [expr {min($x0, $x)}] $y0 [expr {max($x1, $x)}] $y1]
+        }
+        foreach device $placed {
+            dict for {terminal box} [dict get $device terminals] {
+                set other [dict get $nets [dict get $device name] $terminal]
+                if {$other eq $net} { continue }
+                if {[lindex $box 0] < [lindex $wire 2] + $space && [lindex $wire 0] < [lindex $box 2] + $space
+                        && [lindex $box 1] < [lindex $wire 3] + $space && [lindex $wire 1] < [lindex $box 3] + $space} {
+                    error "aqr_pixel: the $net wire of the cluster meets the $other track of [dict get $device name]"
+                }
+            }
         }
         vanq::rect m2 {*}$wire
         if {$x ne ""} { vanq::via $x [lindex [vanq::centre $wire] 1] }
@@ -370,17 +383,17 @@ set va_levels {}
 set sense_levels {}
 set va_pin ""
 foreach placed [list $n_cluster $p_cluster] {
-    foreach wire [join_tracks [tracks_of $placed VA] $lane_va] {
+    foreach wire [join_tracks $placed VA $lane_va] {
         lappend va_levels [lindex [vanq::centre $wire] 1]
         if {$va_pin eq "" || [lindex $wire 1] < [lindex $va_pin 1]} { set va_pin $wire }
     }
-    foreach wire [join_tracks [tracks_of $placed SENSE] [dict get $exit_lane SENSE]] { lappend sense_levels [lindex [vanq::centre $wire] 1] }
-    foreach net {X U} { join_tracks [tracks_of $placed $net] }
+    foreach wire [join_tracks $placed SENSE [dict get $exit_lane SENSE]] { lappend sense_levels [lindex [vanq::centre $wire] 1] }
+    foreach net {X U} { join_tracks $placed $net }
 }
 set exit_start [dict create SENSE [lindex [lsort -real $sense_levels] end]]
 foreach net {RESET DLYB RSTN} {
     set placed [expr {$net eq "RESET" ? $n_cluster : $p_cluster}]
-    set wire [lindex [join_tracks [tracks_of $placed $net] [dict get $exit_lane $net]] 0]
+    set wire [lindex [join_tracks $placed $net [dict get $exit_lane $net]] 0]
     dict set exit_start $net [lindex [vanq::centre $wire] 1]
     lappend exit_wires $wire
 }
