@@ -31,16 +31,16 @@ set nets {
 
 # Left to right. A list of nets is a gap holding one link lane for each, from the channel below the band to
 # the one above it.
-set n_band {nand1_nb nand1_na {DLYB} inv3_n inv2_n {OUT RESET}}
-set p_band {m10 {SENSE} nand1_pa {DLY} inv2_p m9 {DLYB} m15 {VDD} nand1_pb {RSTN} inv3_p}
+set n_band {{RESET} nand1_na {DLYB} nand1_nb inv3_n}
+set p_band {m10 {SENSE RSTN} m15 {DLYB} inv3_p m9 {VDD DLY} nand1_pb nand1_pa}
 
 # The sense loop, left to right. Each row puts a net at one place on every device, counted outwards from the row:
 # region tracks (below the NMOS, above the mirrored PMOS) and gate tracks between the rows.
-set cluster_n {m4 m11 m1 m2 inv1_n}
-set cluster_p {m3 inv1_p m13 m12 m14}
+set cluster_n {m4 m11 m1 m2 inv2_n inv1_n}
+set cluster_p {m3 inv1_p m13 m12 m14 inv2_p}
 set region_places {
-    n {VSS 0 X 0 VA 1 SENSE 1}
-    p {VDD 0 U 1 SENSE 2 VA 3}
+    n {VSS 0 X 0 VA 1 SENSE 1 OUT 2}
+    p {VDD 0 U 1 SENSE 2 VA 3 OUT 3}
 }
 set gate_places {
     n {RESET 0 SENSE 1 VA 2}
@@ -375,37 +375,43 @@ set p_y [vanq::up [expr {[lindex $n_box 3] + $spacing - [lindex $probe 1]}]]
 set p_cluster [cluster_row p $cluster_p 0 $p_y 1]
 set cluster_box [vanq::bounds [concat [lmap device $n_cluster { dict get $device bbox }] [lmap device $p_cluster { dict get $device bbox }]]]
 set lane_va [vanq::lane $cluster_box left 0]
+# Right of the cluster: OUT joins Inv2's drains and holds the pin, and the others go on to the middle channel.
 set exits {SENSE RESET DLYB RSTN}
-set exit_wires {}
-foreach net $exits index {0 1 2 3} { dict set exit_lane $net [vanq::lane $cluster_box right $index] }
+foreach net {OUT SENSE RESET DLYB RSTN} index {0 1 2 3 4} { dict set lane $net [vanq::lane $cluster_box right $index] }
+dict set lane VA $lane_va
 
-set va_levels {}
-set sense_levels {}
-set va_pin ""
-foreach placed [list $n_cluster $p_cluster] {
-    foreach wire [join_tracks $placed VA $lane_va] {
-        lappend va_levels [lindex [vanq::centre $wire] 1]
-        if {$va_pin eq "" || [lindex $wire 1] < [lindex $va_pin 1]} { set va_pin $wire }
+# Each net's wires in both rows reach its lane, which joins them. Returns the heights of the wires.
+set wires [dict create]
+proc lane_net {net} {
+    global n_cluster p_cluster lane riser wires
+    set levels {}
+    foreach placed [list $n_cluster $p_cluster] {
+        foreach wire [join_tracks $placed $net [dict get $lane $net]] {
+            lappend levels [lindex [vanq::centre $wire] 1]
+            dict lappend wires $net $wire
+        }
     }
-    foreach wire [join_tracks $placed SENSE [dict get $exit_lane SENSE]] { lappend sense_levels [lindex [vanq::centre $wire] 1] }
-    foreach net {X U} { join_tracks $placed $net }
+    set levels [lsort -real $levels]
+    if {[llength $levels] > 1} {
+        set x [dict get $lane $net]
+        vanq::wire m1 [list $x [lindex $levels 0] $x [lindex $levels end]] -width $riser
+        measured $net m1 [expr {[lindex $levels end] - [lindex $levels 0]}]
+    }
+    return $levels
 }
-set exit_start [dict create SENSE [lindex [lsort -real $sense_levels] end]]
-foreach net {RESET DLYB RSTN} {
-    set placed [expr {$net eq "RESET" ? $n_cluster : $p_cluster}]
-    set wire [lindex [join_tracks $placed $net [dict get $exit_lane $net]] 0]
-    dict set exit_start $net [lindex [vanq::centre $wire] 1]
-    lappend exit_wires $wire
+foreach net {X U} {
+    join_tracks $n_cluster $net
+    join_tracks $p_cluster $net
 }
-# The middle channel's buses reach left to the exit lanes, so they stay above the cluster's wires that reach right.
-set c1_floor [expr {[lindex [vanq::bounds $exit_wires] 3] + [vanq::rule m2.space]}]
-set va_levels [lsort -real $va_levels]
-vanq::wire m1 [list $lane_va [lindex $va_levels 0] $lane_va [lindex $va_levels end]] -width $riser
-measured VA m1 [expr {[lindex $va_levels end] - [lindex $va_levels 0]}]
-set sense_levels [lsort -real $sense_levels]
-set lane_sense [dict get $exit_lane SENSE]
-vanq::wire m1 [list $lane_sense [lindex $sense_levels 0] $lane_sense [lindex $sense_levels end]] -width $riser
-measured SENSE m1 [expr {[lindex $sense_levels end] - [lindex $sense_levels 0]}]
+lane_net VA
+lane_net OUT
+set exit_start [dict create]
+foreach net $exits { dict set exit_start $net [lindex [lane_net $net] end] }
+set va_pin [lindex [lsort -real -index 1 [dict get $wires VA]] 0]
+set out_pin [lindex [lsort -real -index 1 [dict get $wires OUT]] 0]
+# The middle channel's buses reach left to the exit lanes, so they stay above the cluster's wires that reach past
+# the first of them.
+set c1_floor [expr {[lindex [vanq::bounds [concat {*}[lmap net {RESET DLYB RSTN} { dict get $wires $net }]]] 3] + [vanq::rule m2.space]}]
 
 # NMOS sources drop to the ring, PMOS sources rise to the rail.
 set to_rail {}
@@ -424,10 +430,10 @@ foreach device $p_cluster {
     }
 }
 
-foreach net $exits { pin C1 $net [dict get $exit_lane $net] below [dict get $exit_start $net] }
+foreach net $exits { pin C1 $net [dict get $lane $net] below [dict get $exit_start $net] }
 
 # NMOS BAND
-set left [expr {[dict get $exit_lane RSTN] + $first}]
+set left [expr {[dict get $lane RSTN] + $first}]
 lassign [band $n_band $left 0 C0 C1] n_placed n_free
 set n_top [lindex [vanq::bounds [lmap device $n_placed { dict get $device bbox }]] 3]
 
@@ -539,7 +545,7 @@ foreach drop $to_ring {
 vanq::label VA m2 $va_pin
 vanq::label VHOLD m2 [dict get $c2_buses VHOLD]
 vanq::label RSTN m2 [dict get $c2_buses RSTN]
-vanq::label OUT m2 [dict get $c1_buses OUT]
+vanq::label OUT m2 $out_pin
 vanq::label VDD m1 $rail
 vanq::label VSS m1 [dict get $ring terminals bottom]
 foreach net {SENSE DLY DLYB RESET} {
@@ -555,7 +561,7 @@ proc area {box} {
 set devices [dict create starved [dict get $starved bbox] m8 [dict get $m8 bbox]]
 foreach device [concat $n_cluster $p_cluster $n_placed $p_placed] { dict set devices [dict get $device name] [dict get $device bbox] }
 set cell [dict get $ring bbox]
-puts [format "area sense_loop_cluster %.1f um2, with its lanes" [area [list $lane_va [lindex $cluster_box 1] [dict get $exit_lane RSTN] [lindex $cluster_box 3]]]]
+puts [format "area sense_loop_cluster %.1f um2, with its lanes" [area [list $lane_va [lindex $cluster_box 1] [dict get $lane RSTN] [lindex $cluster_box 3]]]]
 puts [format "area cell %.1f um2, %.3f x %.3f um" [area $cell] [expr {[lindex $cell 2] - [lindex $cell 0]}] [expr {[lindex $cell 3] - [lindex $cell 1]}]]
 puts [format "area ring %.1f um2" [expr {[area $cell] - [area [dict get $ring inner]]}]]
 foreach {group names} {
