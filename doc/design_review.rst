@@ -749,7 +749,10 @@ fixed pixel are from the runs named in the last column.
        Two floorplans with the sense loop as one cluster of two rows (the
        PMOS row mirrored, each net at one track place across a row) were
        drawn on the branch i28, clean in DRC and LVS on sky130, and
-       extracted with signoff: b1a195d, 641.2 um2 drawn, SENSE 23.9 fF,
+       extracted (signoff extract for the first, Magic's extraction with
+       the kit's own rules for the second and for the cut copy below; on
+       the first both give the same figures): b1a195d, 641.2 um2 drawn,
+       SENSE 23.9 fF,
        A 11.9 fF, quench_agreement 49.0 % at slow_cold, Ve 0.9 V and
        1 kohm; a7f1589, with Inv2 in the cluster, 642.4 um2, SENSE
        25.4 fF, A 12.5 fF. In the first, a copy with SENSE cut at the

@@ -369,6 +369,27 @@ test device-places-negative {a place of -1} -setup {vanq::kit sky130} -body {
     vanq::device device -type n -w 1.0 -l 0.2 -gate_tracks {G -1}
 } -returnCodes error -result {vanq: -gate_tracks gives G the place '-1', not a whole number of 0 or more}
 
+test device-height-garbled {a -height that is not a number} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -height tall
+} -returnCodes error -result {vanq: device -height must be a number of um or volts, not 'tall'}
+
+test device-height-negative {a -height of -1} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -height -1
+} -returnCodes error -result {vanq: device -height must be a number of um or volts, not '-1'}
+
+test device-places-unknown-terminal {a gate plan that names the drain} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -gate_tracks {G 0 D 1}
+} -returnCodes error -result {vanq: device -gate_tracks names D, which is not one of G}
+
+test device-places-odd {a region plan with a lone terminal} -setup {vanq::kit sky130} -body {
+    vanq::device device -type n -w 1.0 -l 0.2 -region_tracks {S 0 D}
+} -returnCodes error -result {vanq: device -region_tracks takes terminal and place pairs, not 'S 0 D'}
+
+test flipped-labels {a label drawn inside flipped is mirrored with the shapes} -setup {vanq::kit sky130} -body {
+    vanq::flipped 1 { vanq::label NET m1 {0 0 1 0.5} }
+    lrange [lindex $vanq::labels end] 2 end
+} -result {0.0000 1.5000 1.0000 2.0000}
+
 test device-flip-garbled {-flip 2} -setup {vanq::kit sky130} -body {
     vanq::device device -type n -w 1.0 -l 0.2 -flip 2
 } -returnCodes error -result {vanq: device -flip must be 0 or 1, not '2'}

@@ -37,6 +37,14 @@ proc vanq::device {name args} {
     device_checks $opt
     set flip [dict get $opt flip]
     if {$flip ni {0 1}} { error "vanq: device -flip must be 0 or 1, not '$flip'" }
+    number [dict get $opt height] "vanq: device -height"
+    foreach {key terminals} {region_tracks {S D} gate_tracks {G}} {
+        set given [dict get $opt $key]
+        if {[llength $given] % 2} { error "vanq: device -$key takes terminal and place pairs, not '$given'" }
+        foreach terminal [dict keys $given] {
+            if {$terminal ni $terminals} { error "vanq: device -$key names $terminal, which is not one of [join $terminals {, }]" }
+        }
+    }
     set gates {}
     set regions {S}
     for {set index 0} {$index < [dict get $opt fingers]} {incr index} {

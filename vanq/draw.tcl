@@ -49,20 +49,28 @@ proc vanq::measure {script} {
     bounds $drawn
 }
 
-# What a script draws, mirrored about the horizontal line at y. The script's result is given back as it was.
+# What a script draws and labels, mirrored about the horizontal line at y. The script's result is given back as it
+# was.
 proc vanq::flipped {y script} {
     variable shapes
+    variable labels
     variable measuring
     set mark [llength $shapes]
+    set label_mark [llength $labels]
     set kept $measuring
     set measuring 1
     set failed [catch {uplevel 1 $script} result options]
     set measuring $kept
     set drawn [lrange $shapes $mark end]
+    set named [lrange $labels $label_mark end]
     set shapes [lrange $shapes 0 [expr {$mark - 1}]]
+    set labels [lrange $labels 0 [expr {$label_mark - 1}]]
     if {$failed} { return -options $options $result }
     foreach shape $drawn {
         rect [lindex $shape 0] {*}[mirrored [lrange $shape 1 end] $y]
+    }
+    foreach entry $named {
+        label [lindex $entry 0] [lindex $entry 1] [mirrored [lrange $entry 2 end] $y]
     }
     return $result
 }

@@ -150,8 +150,8 @@ proc vanq::track_index {plan key nets net} {
     if {![string is integer -strict $index] || $index < 0} {
         error "vanq: -$key gives $net the place '$index', not a whole number of 0 or more"
     }
-    set others [lsearch -all -inline -exact [lmap other $nets { expr {[dict exists $given $other] ? [dict get $given $other] : ""} }] $index]
-    if {[llength $others] > 1} { error "vanq: -$key puts two nets of one row at place $index" }
+    set places [lmap other $nets { expr {[dict exists $given $other] ? [dict get $given $other] : ""} }]
+    if {[llength [lsearch -all -exact $places $index]] > 1} { error "vanq: -$key puts two nets of one row at place $index" }
     return $index
 }
 
