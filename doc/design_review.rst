@@ -823,3 +823,9 @@ fixed pixel are from the runs named in the last column.
        20 % against the device corners and says that res and cap do not
        apply.
      - Open, held in ``vanq:crossings``.
+   * - L27
+     - An event starting within a few nanoseconds after an OUT pulse has
+       a longer dead time, because node Y recovers slowly through M5.
+     - note
+     - Stated in Vanq, Pixel.
+     - No row measures it.

@@ -91,5 +91,5 @@ The showcase cells in cells/ are drawn on both kits and signed off for DRC, LVS 
 | raw-file reader and the post scripts of the deadtime and quench benches, which measure OUT again from the raw file | tools/raw.tcl, tools/post.tcl, tools/dead_raw.tcl, tools/quench_raw.tcl |
 | device characterisation, hand sizing, the dead-time comparison and the sweep over the bias current | sizing/, doc/sizing.md |
 
-Every bench drives VHOLD from a replica of M5 fed by a bias current from its own supply, loads OUT with 100 fF, starts with an RSTN pulse, and checks that the pixel is at rest before each trigger. The settings bench reads the dead time at I_30, I_40 and I_300 for the own rows dead_time_30, dead_time_40 and dead_time_300 at tt. The dead-time benches (deadtime, deadmc and settings) fire a second event once the pixel is at rest after the first, because a running pixel almost never sees the first event after RSTN. The settings and mismatch rows read the second event, dead_time_min and dead_time_max the worse of the two, and the own row dead_time_repeat holds the second against the first at I_30. A reset pull-up on SENSE (M12, M13 and M14) returns SENSE at the end of the dead time and while RSTN is low, so an RSTN pulse of at least 1.5 ns re-arms a pixel in its dead time; doc/layout.md gives the reason. The modes bench pulls RSTN low for that width during a dead time and prints the width of the reset pulse, which the own row reset_window holds. M15 keeps the node between M9 and M10 at VDD while DLY is low, so every event starts from the same state. On sky130 the NMOS of Inv1 is the low-threshold nfet_01v8_lvt; doc/sizing.md gives the reason.
+Every bench drives VHOLD from a replica of M5 fed by a bias current from its own supply, loads OUT with 100 fF, starts with an RSTN pulse, and checks that the pixel is at rest before each trigger. The settings bench reads the dead time at I_30, I_40 and I_300 for the own rows dead_time_30, dead_time_40 and dead_time_300 at tt. The dead-time benches (deadtime, deadmc and settings) fire a second event once the pixel is at rest after the first, because a running pixel almost never sees the first event after RSTN. The settings and mismatch rows read the second event, dead_time_min and dead_time_max the worse of the two, and the own row dead_time_repeat holds the second against the first at I_30. At I_30 the deadtime bench fires the second trigger 65 ns after the first (its 60 ns window and a 5 ns gap), some tens of nanoseconds after the first OUT pulse ends. A reset pull-up on SENSE (M12, M13 and M14) returns SENSE at the end of the dead time and while RSTN is low, so an RSTN pulse of at least 1.5 ns re-arms a pixel in its dead time; doc/layout.md gives the reason. The modes bench pulls RSTN low for that width during a dead time and prints the width of the reset pulse, which the own row reset_window holds. M15 keeps the node between M9 and M10 at VDD while DLY is low. Node Y between M5 and M6 recovers through M5 for some nanoseconds after OUT falls, so an event that starts within a few nanoseconds of the end of the previous OUT pulse has a longer dead time than one after a long rest. On sky130 the NMOS of Inv1 is the low-threshold nfet_01v8_lvt; doc/sizing.md gives the reason.
 
